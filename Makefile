@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile    Hunvox netlists, synthesis and checks
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LIBERTY  := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LEAVES   := ota_fc cmfb_sc bias_gen clk_gen slot_drv sw_tg sw_n strongarm
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists synth test signoff clean
+
+all: netlists synth
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $(CURDIR)/$< >$(@D)/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Slot sequencer on sg13g2 standard cells
+# ----------------------------------------------------------------------------
+
+synth: build/netlist/slot_seq.spice
+
+# abc hangs where TMPDIR is long
+build/netlist/slot_seq.spice: rtl/slot_seq.sv flow/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c flow/synth.tcl >$(@D)/slot_seq.yosys.log 2>&1
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+
+test: all
+	tclsh scripts/tests/all.tcl
+	signoff run signoff/hunvox.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# ringdown.tcl    Pole frequency from a sampled ring-down
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] reference.tcl]
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval ringdown {}
+
+# Least squares on y(n) = c1 y(n-1) + c2 y(n-2) + d, so a settling offset
+# does not bias the poles.
+proc ringdown::fit {samples sample_hz} {
+    if {[llength $samples] < 8} {
+        error "a ring-down fit needs 8 samples or more, not [llength $samples]"
+    }
+    foreach value $samples {
+        if {![string is double -strict $value]} {
+            error "the sample '$value' is no number"
+        }
+    }
+    set m [lrepeat 3 [lrepeat 3 0.0]]
+    set v [lrepeat 3 0.0]
+    for {set n 2} {$n < [llength $samples]} {incr n} {
+        set row [list [lindex $samples [expr {$n-1}]] [lindex $samples [expr {$n-2}]] 1.0]
+        set y [lindex $samples $n]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] + [lindex $row $i]*[lindex $row $j]}]
+            }
+            lset v $i [expr {[lindex $v $i] + [lindex $row $i]*$y}]
+        }
+    }
+    lassign [solve3 $m $v] c1 c2 d
+    set r [expr {$c2 < 0 ? sqrt(-$c2) : 0.0}]
+    dict create f0_hz [reference::pole_from_prediction $c1 $c2 $sample_hz] radius $r offset [expr {$d/(1 - $c1 - $c2)}]
+}
+
+# Gaussian elimination with partial pivoting
+proc ringdown::solve3 {m v} {
+    for {set k 0} {$k < 3} {incr k} {
+        set pivot $k
+        for {set i [expr {$k+1}]} {$i < 3} {incr i} {
+            if {abs([lindex $m $i $k]) > abs([lindex $m $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $m $pivot $k]) < 1e-300} {
+            error "the ring-down is flat, so no pole can be fitted"
+        }
+        set row [lindex $m $k]
+        lset m $k [lindex $m $pivot]
+        lset m $pivot $row
+        set value [lindex $v $k]
+        lset v $k [lindex $v $pivot]
+        lset v $pivot $value
+        for {set i [expr {$k+1}]} {$i < 3} {incr i} {
+            set factor [expr {[lindex $m $i $k]/[lindex $m $k $k]}]
+            for {set j $k} {$j < 3} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] - $factor*[lindex $m $k $j]}]
+            }
+            lset v $i [expr {[lindex $v $i] - $factor*[lindex $v $k]}]
+        }
+    }
+    set x [lrepeat 3 0.0]
+    for {set i 2} {$i >= 0} {incr i -1} {
+        set sum [lindex $v $i]
+        for {set j [expr {$i+1}]} {$j < 3} {incr j} {
+            set sum [expr {$sum - [lindex $m $i $j]*[lindex $x $j]}]
+        }
+        lset x $i [expr {$sum/[lindex $m $i $i]}]
+    }
+    return $x
+}
+
+# ----------------------------------------------------------------------------
+# Bench use
+# ----------------------------------------------------------------------------
+
+# ringdown.tcl FILE START_S SLOT COUNT DESIGN_HZ
+proc ringdown::main {arguments} {
+    if {[llength $arguments] != 5} {
+        error "usage: ringdown.tcl FILE START_S SLOT COUNT DESIGN_HZ"
+    }
+    lassign $arguments path start slot count design
+    set period [expr {1.0/$reference::master_hz}]
+    set data [wave::read $path {out}]
+    set samples [wave::slot_samples [dict get $data time] [dict get $data out] $start $period $slot 0 $count 0.5e-6]
+    set found [fit $samples [reference::sample_hz]]
+    set f0 [dict get $found f0_hz]
+    puts [format "f0_hz = %.3f" $f0]
+    puts [format "radius = %.6f" [dict get $found radius]]
+    puts [format "f0_error_pct = %.4f" [expr {100.0*abs($f0 - $design)/$design}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "ringdown.tcl"} {
+    if {[catch {ringdown::main $argv} message]} {
+        puts stderr "ringdown: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# test_ringdown.tcl    Tests of the ring-down fit
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. ringdown.tcl]
+
+proc ring {hz radius count offset} {
+    set fs [reference::sample_hz]
+    set theta [expr {2*$reference::pi*$hz/$fs}]
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend samples [expr {$offset + 0.3*$radius**$n*cos($theta*$n + 0.4)}]
+    }
+    return $samples
+}
+
+test known-ring {a damped cosine gives back its pole frequency} -body {
+    set found [ringdown::fit [ring 1300.0 0.97 25 0.0] [reference::sample_hz]]
+    set theta [expr {2*$reference::pi*1300.0/[reference::sample_hz]}]
+    set f0 [expr {[reference::sample_hz]/(2*$reference::pi)*sqrt($theta**2 + log(0.97)**2)}]
+    expr {abs([dict get $found f0_hz] - $f0) < 0.01}
+} -result 1
+
+test offset-free {a constant offset does not move the pole} -body {
+    set a [dict get [ringdown::fit [ring 1300.0 0.97 25 0.0] [reference::sample_hz]] f0_hz]
+    set b [dict get [ringdown::fit [ring 1300.0 0.97 25 0.05] [reference::sample_hz]] f0_hz]
+    expr {abs($a - $b) < 0.01}
+} -result 1
+
+test factor-two {half the frequency is told apart} -body {
+    set a [dict get [ringdown::fit [ring 1300.0 0.97 25 0.0] [reference::sample_hz]] f0_hz]
+    set b [dict get [ringdown::fit [ring 650.0 0.97 25 0.0] [reference::sample_hz]] f0_hz]
+    expr {abs($a/$b - 2.0) < 0.01}
+} -result 1
+
+test biquad-ring {the difference equations ring at channel 12's design pole} -body {
+    set c [reference::coefficients ch12]
+    set samples {}
+    foreach state [reference::run $c {0 0.2 0 0} [lrepeat 25 0.0]] {
+        lappend samples [lindex $state 1]
+    }
+    expr {abs([dict get [ringdown::fit $samples [reference::sample_hz]] f0_hz] - 1317.4) < 0.5}
+} -result 1
+
+test too-short {a fit of three samples fails} -body {
+    ringdown::fit {0.1 0.2 0.1} [reference::sample_hz]
+} -returnCodes error -match glob -result {*8 samples*}
+
+test garbled {a sample that is no number fails} -body {
+    ringdown::fit [lreplace [ring 1300.0 0.97 25 0.0] 4 4 abc] [reference::sample_hz]
+} -returnCodes error -match glob -result {*no number*}
+
+test flat {a flat record fails} -body {
+    ringdown::fit [lrepeat 20 0.0] [reference::sample_hz]
+} -returnCodes error -match glob -result {*}
+
+test missing-file {a missing waveform file fails} -body {
+    ringdown::main [list /nonexistent/ringdown.txt 0 1 25 1317.4]
+} -returnCodes error -match glob -result {no waveform file*}
+
+test garbled-file {a waveform file with a broken line fails} -setup {
+    set path [makeFile "0 0.1\n1e-6 x\n" garbled.txt]
+} -body {
+    wave::read $path {out}
+} -cleanup {
+    removeFile garbled.txt
+} -returnCodes error -match glob -result {*no number*}
+
+cleanupTests
