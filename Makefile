@@ -11,9 +11,11 @@ LIBERTY  := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p
 LEAVES   := ota_fc cmfb_sc bias_gen clk_gen slot_drv sw_tg sw_n strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists synth test signoff clean
+PRESETS  := tone burst power ringdown memory settle psrr
 
-all: netlists synth
+.PHONY: all netlists synth arrays check-arrays presets test clean
+
+all: netlists synth presets
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -41,10 +43,31 @@ build/netlist/slot_seq.spice: rtl/slot_seq.sv flow/synth.tcl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c flow/synth.tcl >$(@D)/slot_seq.yosys.log 2>&1
 
 # ----------------------------------------------------------------------------
+# Slot arrays and bench presets
+# ----------------------------------------------------------------------------
+
+# the committed arrays must match their generator
+arrays:
+	tclsh scripts/slot_arrays.tcl spice/slot_arrays.spice
+
+check-arrays:
+	@mkdir -p build/spice
+	tclsh scripts/slot_arrays.tcl build/spice/slot_arrays.spice
+	cmp spice/slot_arrays.spice build/spice/slot_arrays.spice
+
+presets: $(PRESETS:%=build/preset/%.ic)
+
+build/preset/%.ic: scripts/stimulus.tcl scripts/reference.tcl build/netlist/slot_seq.spice
+	@mkdir -p $(@D)
+	tclsh scripts/stimulus.tcl $* build/netlist/slot_seq.spice $@
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-test: all
+include rtl/logic.mk
+
+test: all check-arrays
 	tclsh scripts/tests/all.tcl
 	signoff run signoff/hunvox.toml
 

@@ -12,10 +12,19 @@ namespace eval stimulus {
     # differential volts; full scale is 0.35 Vrms at the biquad outputs
     variable full_scale 0.5
 
+    # tone benches start settled on their tone
     variable benches {
         tone   {hz 1365 amplitude 0.25 phase 0.0 periods 32 stop_period 1000}
         burst  {hz 1365 amplitude 0.25 phase 0.0 periods 44 stop_period 20}
         power  {hz 1365 amplitude 0.25 phase 0.0 periods 12 stop_period 1000}
+    }
+
+    # the others start from fixed states, one {v1 v2 v3 v4} per slot
+    variable presets {
+        ringdown {{0 0 0 0} {0 0.3 0 0} {0 0 0 0} {0 0 0 0}}
+        memory   {{0 0 0 0} {level level level level} {0 0 0 0} {0 0 0 0}}
+        settle   {{0 0 0 0} {level level level level} {-level -level -level -level} {0 0 0 0}}
+        psrr     {{0 0 0 0} {0 0 0 0} {0 0 0 0} {0 0 0 0}}
     }
 }
 
@@ -57,17 +66,26 @@ proc stimulus::settled {hz amplitude phase history} {
     return $states
 }
 
-# the slot's samples in periods 0 .. count-1, continuing from state
-proc stimulus::continued {slot state hz amplitude phase samples stop_sample} {
+# the slot's states after each of its next samples, continuing from state,
+# with the tone cut at stop_s
+proc stimulus::continued {slot state hz amplitude phase samples stop_s} {
     set channel [lindex $reference::channels $slot]
     set inputs [reference::tone_inputs $slot $amplitude $hz $phase [sampled_s] 0 $samples]
     if {$slot == 3} {
         set inputs [lrepeat $samples 0.0]
     }
-    for {set m $stop_sample} {$m < $samples} {incr m} {
-        lset inputs $m 0.0
+    for {set m 0} {$m < $samples} {incr m} {
+        if {[sampled_s] + (4*$m + $slot)*[period_s] >= $stop_s} {
+            lset inputs $m 0.0
+        }
     }
     reference::run [reference::coefficients $channel] $state $inputs
+}
+
+# time at which a bench's tone stops
+proc stimulus::stop_s {name} {
+    variable start_s
+    expr {$start_s + [dict get [bench $name] stop_period]*[period_s]}
 }
 
 # ----------------------------------------------------------------------------
@@ -76,13 +94,29 @@ proc stimulus::continued {slot state hz amplitude phase samples stop_sample} {
 
 # Plates of B and D of one slot: summing side at vcmi, output side at
 # vcmo +- half the differential state. vcmi_ic is the bench's estimate of vcmi.
+# A state is a number or the name of a deck parameter.
 proc stimulus::plates {prefix biquad slot held integrated} {
     set lines {}
     set path $prefix.xbq$biquad.xs$slot
     foreach cap {b d} volts [list $held $integrated] {
-        set half [expr {$volts/2.0}]
-        lappend lines [format ".ic v(%s.%sps)={vcmi_ic} v(%s.%spo)={vdd/2%+.6f}" $path $cap $path $cap $half]
-        lappend lines [format ".ic v(%s.%sns)={vcmi_ic} v(%s.%sno)={vdd/2%+.6f}" $path $cap $path $cap [expr {-$half}]]
+        if {[string is double -strict $volts]} {
+            set volts [format %.6f $volts]
+        }
+        lappend lines [format ".ic v(%s.%sps)={vcmi_ic} v(%s.%spo)={vdd/2+0.5*(%s)}" $path $cap $path $cap $volts]
+        lappend lines [format ".ic v(%s.%sns)={vcmi_ic} v(%s.%sno)={vdd/2-0.5*(%s)}" $path $cap $path $cap $volts]
+    }
+    return $lines
+}
+
+# Plates of U, A, J and F at their reset levels. Most of them float between
+# open switches at time 0, where ngspice finds no operating point unaided.
+proc stimulus::emptied {prefix biquad slot} {
+    set lines {}
+    set path $prefix.xbq$biquad.xs$slot
+    foreach cap {u a j f} {
+        foreach side {p n} {
+            lappend lines [format ".ic v(%s.%s%sl)={vdd/2} v(%s.%s%sr)={vcmi_ic}" $path $cap $side $path $cap $side]
+        }
     }
     return $lines
 }
@@ -94,8 +128,56 @@ proc stimulus::ic_lines {prefix states} {
         lassign $state v1 v2 v3 v4
         lappend lines {*}[plates $prefix 1 $slot $v2 $v1]
         lappend lines {*}[plates $prefix 2 $slot $v4 $v3]
+        lappend lines {*}[emptied $prefix 1 $slot]
+        lappend lines {*}[emptied $prefix 2 $slot]
     }
     return $lines
+}
+
+# Slave latches of the sequencer's flip-flops, so that slot 3 holds the bus
+# at time 0 with clear released. A bench that presets B and D cannot start
+# from reset, because clear would empty them.
+proc stimulus::sequencer_ic {netlist prefix wanted} {
+    if {![file readable $netlist]} {
+        error "no sequencer netlist $netlist"
+    }
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set flops {}
+    set inverters {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set model [lindex $words end]
+        if {[regexp {^sg13g2_dfrbpq?_\d+$} $model]} {
+            lappend flops [lindex $words 0] [lindex $words 1]
+        } elseif {[regexp {^sg13g2_inv_\d+$} $model]} {
+            dict set inverters [lindex $words 2] [lindex $words 1]
+        }
+    }
+    if {[llength $flops] == 0} {
+        error "$netlist holds no flip-flop"
+    }
+    set lines {}
+    foreach {instance q} $flops {
+        if {[dict exists $wanted $q]} {
+            set value [dict get $wanted $q]
+        } elseif {[dict exists $inverters $q] && [dict exists $wanted [dict get $inverters $q]]} {
+            set value [expr {1 - [dict get $wanted [dict get $inverters $q]]}]
+        } else {
+            error "the flip-flop $instance drives $q, which maps to no sequencer output"
+        }
+        set high [expr {$value ? "{vdd}" : "0"}]
+        set low  [expr {$value ? "0" : "{vdd}"}]
+        set path $prefix.[string tolower $instance]
+        lappend lines ".ic v($path.net5)=$high v($path.net2)=$low v($path.net1)=$low"
+    }
+    return $lines
+}
+
+# slot 3 served in period -1, whose sample (slot 2's) is on the output
+proc stimulus::sequencer_wanted {} {
+    dict create slot_0 0 slot_1 0 slot_2 0 slot_3 1 clear 0 out_valid 1 out_slot_0 0 out_slot_1 1
 }
 
 proc stimulus::write_ic {path lines} {
@@ -106,14 +188,25 @@ proc stimulus::write_ic {path lines} {
     close $handle
 }
 
-# stimulus.tcl BENCH OUTPUT: the tone benches' presets
+# stimulus.tcl BENCH SEQUENCER OUTPUT: the tone benches' presets
 if {[info exists argv0] && [file tail $argv0] eq "stimulus.tcl"} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: stimulus.tcl BENCH OUTPUT"
+    if {[llength $argv] != 3} {
+        puts stderr "usage: stimulus.tcl BENCH SEQUENCER OUTPUT"
         exit 1
     }
-    lassign $argv name output
-    set s [stimulus::bench $name]
-    set states [stimulus::settled [dict get $s hz] [dict get $s amplitude] [dict get $s phase] 2000]
-    stimulus::write_ic $output [stimulus::ic_lines xdut $states]
+    lassign $argv name netlist output
+    if {[catch {
+        if {[dict exists $stimulus::presets $name]} {
+            set states [dict get $stimulus::presets $name]
+        } else {
+            set s [stimulus::bench $name]
+            set states [stimulus::settled [dict get $s hz] [dict get $s amplitude] [dict get $s phase] 2000]
+        }
+        set lines [stimulus::ic_lines xdut $states]
+        lappend lines {*}[stimulus::sequencer_ic $netlist xdut.xtime.xseq [stimulus::sequencer_wanted]]
+        stimulus::write_ic $output $lines
+    } message]} {
+        puts stderr "stimulus: $message"
+        exit 1
+    }
 }

@@ -1,0 +1,20 @@
+* burst: channel 12 rectified samples against the difference equations
+* ----------------------------------------------------------------------------
+* burst.sp    Whole-circuit tone burst over ten frames
+* ----------------------------------------------------------------------------
+
+.include frontend.inc
+.include ../build/preset/burst.ic
+
+* the tone ends after five frames, so the ring-down is judged too
+.param tone_stop={20.5*period}
+
+.save v(rectp) v(rectn)
+.tran 20n {44*period}
+
+.control
+run
+let rect = v(rectp) - v(rectn)
+wrdata burst.txt rect
+.endc
+.end

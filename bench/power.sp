@@ -1,0 +1,15 @@
+* power: whole circuit on a tone
+* ----------------------------------------------------------------------------
+* power.sp    Supply power of the whole circuit
+* ----------------------------------------------------------------------------
+
+.include frontend.inc
+.include ../build/preset/power.ic
+
+.save i(Vdd)
+.tran 20n {12*period}
+
+* the last two frames, once the references have recovered from start
+.meas tran supply_a avg i(Vdd) from={4*period} to={12*period}
+.meas tran power_uw param='-supply_a*vdd*1e6'
+.end

@@ -1,0 +1,17 @@
+* tone: channel 12 over the other slots on a settled 1365 Hz tone
+* ----------------------------------------------------------------------------
+* tone.sp    Whole-circuit selectivity on a preset tone
+* ----------------------------------------------------------------------------
+
+.include frontend.inc
+.include ../build/preset/tone.ic
+
+.save v(rectp) v(rectn)
+.tran 20n {32*period}
+
+.control
+run
+let rect = v(rectp) - v(rectn)
+wrdata tone.txt rect
+.endc
+.end

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------------
+# post.tcl    Figures of the whole-circuit benches
+# ----------------------------------------------------------------------------
+
+set here [file dirname [info script]]
+source [file join $here stimulus.tcl]
+source [file join $here wave.tcl]
+source [file join $here selectivity.tcl]
+source [file join $here compare.tcl]
+source [file join $here settle.tcl]
+
+namespace eval post {
+    # sampled late in p1, when the rectified output is valid
+    variable late_s 0.5e-6
+}
+
+# Rectified samples of slot k, m = first .. first+count-1. The sample of the
+# slot's period n is on the output in period n + 1.
+proc post::rectified {data slot first count} {
+    variable late_s
+    set period [stimulus::period_s]
+    set before [expr {0.5*$period + $late_s}]
+    wave::slot_samples [dict get $data time] [dict get $data rect] $stimulus::start_s $period [expr {$slot + 1}] $first $count $before
+}
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+proc post::tone {path} {
+    set data [wave::read $path {rect}]
+    set frames [expr {[dict get [stimulus::bench tone] periods]/4}]
+    set first [expr {$frames/2}]
+    set levels {}
+    foreach slot {0 1 2 3} {
+        set samples [rectified $data $slot $first [expr {$frames - $first - 1}]]
+        dict set levels $slot $samples
+        puts [format "level_slot%d_mv = %.4f" $slot [expr {1e3*[selectivity::mean $samples]}]]
+    }
+    lassign [selectivity::measure $levels 1] db worst
+    puts [format "worst_other_slot = %d" $worst]
+    puts [format "selectivity_db = %.3f" $db]
+}
+
+proc post::burst {path} {
+    set data [wave::read $path {rect}]
+    set s [stimulus::bench burst]
+    set states [stimulus::settled [dict get $s hz] [dict get $s amplitude] [dict get $s phase] 2000]
+    set run [stimulus::continued 1 [lindex $states 1] [dict get $s hz] [dict get $s amplitude] \
+        [dict get $s phase] 10 [stimulus::stop_s burst]]
+    set expected {}
+    foreach state $run {
+        lappend expected [expr {abs([lindex $state 3])}]
+    }
+    set measured [rectified $data 1 0 10]
+    foreach value $measured wanted $expected index {0 1 2 3 4 5 6 7 8 9} {
+        puts [format "frame%d_mv = %.3f against %.3f" $index [expr {1e3*$value}] [expr {1e3*$wanted}]]
+    }
+    lassign [compare::error_pct $measured $expected] pct at
+    puts [format "worst_frame = %d" $at]
+    puts [format "error_pct = %.3f" $pct]
+}
+
+# first crossing of half the swing after time from, rising or falling
+proc post::edge {times values from direction} {
+    set high [tcl::mathfunc::max {*}$values]
+    set low  [tcl::mathfunc::min {*}$values]
+    set half [expr {($high + $low)/2.0}]
+    set previous ""
+    foreach t $times v $values {
+        if {$t < $from} {
+            continue
+        }
+        if {$previous ne ""} {
+            if {$direction eq "rise" && $previous < $half && $v >= $half} {
+                return $t
+            }
+            if {$direction eq "fall" && $previous > $half && $v <= $half} {
+                return $t
+            }
+        }
+        set previous $v
+    }
+    error "no $direction edge after $from"
+}
+
+# Every node is judged in the window of its use: from the slot change to the
+# end of p1, and over p2.
+proc post::settle {path} {
+    set nodes {ota_a ota_b ota_c ota_d u1 a1 f1 u2 a2 j2 f2}
+    set data [wave::read $path [list p1 p2 we {*}$nodes]]
+    set times [dict get $data time]
+    set period [stimulus::period_s]
+    set change [expr {$stimulus::start_s + 2*$period - 100e-9}]
+    set we_rise [edge $times [dict get $data we] $change rise]
+    set p1_rise [edge $times [dict get $data p1] $change rise]
+    set p1_fall [edge $times [dict get $data p1] $p1_rise fall]
+    set p2_rise [edge $times [dict get $data p2] $p1_fall rise]
+    set p2_fall [edge $times [dict get $data p2] $p2_rise fall]
+    set windows {
+        ota_a {first second} ota_b {first second} ota_c {first second} ota_d {first second}
+        u1 first j2 first a2 first f2 first a1 second f1 second u2 second
+    }
+    set worst 0.0
+    dict for {node uses} $windows {
+        foreach use $uses {
+            if {$use eq "first"} {
+                set time [settle::time_s $times [dict get $data $node] $we_rise [expr {$p1_fall - 20e-9}] 0.001]
+            } else {
+                set time [settle::time_s $times [dict get $data $node] $p2_rise [expr {$p2_fall - 20e-9}] 0.001]
+            }
+            puts [format "%s_%s_us = %.4f" $node $use [expr {$time*1e6}]]
+            set worst [expr {max($worst, $time)}]
+        }
+    }
+    puts [format "settle_us = %.4f" [expr {$worst*1e6}]]
+}
+
+# Every slot's output before the step (frame 1) against the five frames after
+# it (20 master periods). The step comes at the start of period 8.
+proc post::psrr {path} {
+    set data [wave::read $path {out}]
+    set period [stimulus::period_s]
+    set worst 0.0
+    foreach slot {0 1 2 3} {
+        set samples [wave::slot_samples [dict get $data time] [dict get $data out] $stimulus::start_s $period $slot 1 6 0.5e-6]
+        set before [lindex $samples 0]
+        foreach after [lrange $samples 1 end] {
+            set worst [expr {max($worst, abs($after - $before))}]
+        }
+    }
+    if {$worst == 0} {
+        error "the output did not move at all, which no circuit gives"
+    }
+    puts [format "change_mv = %.4f" [expr {1e3*$worst}]]
+    puts [format "psrr_db = %.3f" [expr {20*log10(0.05/$worst)}]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "post.tcl"} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ni {tone burst settle psrr}} {
+        puts stderr "usage: post.tcl tone|burst|settle|psrr FILE"
+        exit 1
+    }
+    if {[catch {post::[lindex $argv 0] [lindex $argv 1]} message]} {
+        puts stderr "post: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# test_settle.tcl    Tests of the settling time
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. settle.tcl]
+
+# exponential step of time constant tau, from time 1e-6, sampled every 1 ns
+proc exponential {tau step} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i*1e-9}]
+        lappend times $t
+        if {$t < 1e-6} {
+            lappend values 0.6
+        } else {
+            lappend values [expr {0.6 + $step*(1 - exp(-($t - 1e-6)/$tau))}]
+        }
+    }
+    list $times $values
+}
+
+test known {a 100 ns time constant settles to 0.1% in 691 ns} -body {
+    lassign [exponential 100e-9 0.3] times values
+    set t [settle::time_s $times $values 1e-6 10e-6 0.001]
+    expr {abs($t - 690.8e-9) < 3e-9}
+} -result 1
+
+test factor-two {a doubled time constant doubles the time} -body {
+    lassign [exponential 100e-9 0.3] times values
+    set a [settle::time_s $times $values 1e-6 10e-6 0.001]
+    lassign [exponential 200e-9 0.3] times values
+    set b [settle::time_s $times $values 1e-6 10e-6 0.001]
+    expr {abs($b/$a - 2.0) < 0.02}
+} -result 1
+
+test falling {a falling step settles alike} -body {
+    lassign [exponential 100e-9 -0.3] times values
+    set t [settle::time_s $times $values 1e-6 10e-6 0.001]
+    expr {abs($t - 690.8e-9) < 3e-9}
+} -result 1
+
+test ringing {a late overshoot counts} -body {
+    lassign [exponential 100e-9 0.3] times values
+    lset values 5000 1.0
+    set t [settle::time_s $times $values 1e-6 10e-6 0.001]
+    expr {abs($t - 4e-6) < 2e-9}
+} -result 1
+
+test empty-window {a window with no samples fails} -body {
+    lassign [exponential 100e-9 0.3] times values
+    settle::time_s $times $values 20e-6 30e-6 0.001
+} -returnCodes error -match glob -result {*no samples*}
+
+test garbled {a value that is no number fails} -body {
+    lassign [exponential 100e-9 0.3] times values
+    lset values 2000 x
+    settle::time_s $times $values 1e-6 10e-6 0.001
+} -returnCodes error -match glob -result {*no number*}
+
+cleanupTests
