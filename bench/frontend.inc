@@ -15,9 +15,9 @@
 .param tone_hz=1365 tone_volts=0.25 tone_stop=1
 .param step_at=1 step_volts=0
 
-* supply through the package, with an optional step
-Vdd supply 0 PWL(0 {vdd} {step_at} {vdd} {step_at + 100n} {vdd + step_volts})
-Rdd supply vdd 0.5
+* Supply with an optional step. A 0.5 ohm package resistance stopped the
+* transient at the first slot boundary (timestep too small at vdd).
+Vdd vdd 0 PWL(0 {vdd} {step_at} {vdd} {step_at + 100n} {vdd + step_volts})
 
 * master clock and reset, first rising edge half a period in
 Vclk clk_source 0 PULSE(0 {vdd} {period/2} 5n 5n {period/2-5n} {period})

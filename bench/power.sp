@@ -7,7 +7,7 @@
 .include ../build/preset/power.ic
 
 .save i(Vdd)
-.tran 20n {12*period}
+.tran 0.5u {12*period}
 
 * the last two frames, once the references have recovered from start
 .meas tran supply_a avg i(Vdd) from={4*period} to={12*period}

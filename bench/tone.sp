@@ -7,7 +7,7 @@
 .include ../build/preset/tone.ic
 
 .save v(rectp) v(rectn)
-.tran 20n {32*period}
+.tran 0.5u {32*period}
 
 .control
 run

@@ -1,0 +1,163 @@
+Hunvox amplifier loop stability
+* ----------------------------------------------------------------------------
+* stability.sp    Frozen-phase loop gain of every amplifier loop
+* ----------------------------------------------------------------------------
+
+.param adv=0 adi=0 acv=0 aci=0
+.param unit_area=1.5025e-3
+
+* The nine loops share their bias and their DC paths run through 100 Mohm, and
+* the default solver fails every operating-point step on them. KLU converges.
+.option klu
+
+* ----------------------------------------------------------------------------
+* One amplifier frozen in its integrating phase
+* ----------------------------------------------------------------------------
+
+* Feedback caps cross from each output to the opposite summing node. The input
+* caps return to vcmo, which stands for the held output or input that drives
+* them. Both loop breaks sit at high-impedance gates and take Middlebrook's
+* voltage and current injections in turn.
+.subckt loop vbp vbpc vbnc vbn vcmo vcmi ph phb pho phob vdd vss cf=12p cin=1.53p
+Xamp  gatep gaten outp outn cmgate vbp vbpc vbnc vbn vdd vss ota_fc
+Xcmfb outp outn cmout vcmo vbn ph phb pho phob vdd vss cmfb_sc
+
+Xfbp  outn sump cap_cmim w={sqrt(cf/unit_area)} l={sqrt(cf/unit_area)}
+Xfbn  outp sumn cap_cmim w={sqrt(cf/unit_area)} l={sqrt(cf/unit_area)}
+Xinp  sump vcmo cap_cmim w={sqrt(cin/unit_area)} l={sqrt(cin/unit_area)}
+Xinn  sumn vcmo cap_cmim w={sqrt(cin/unit_area)} l={sqrt(cin/unit_area)}
+
+Xwsp  sump vss cparasitic C=50f
+Xwsn  sumn vss cparasitic C=50f
+Xwop  outp vss cparasitic C=20f
+Xwon  outn vss cparasitic C=20f
+
+* differential break
+Vzp   injp sump dc 0 ac {adv/2}
+Vzn   injn sumn dc 0 ac {-adv/2}
+Vxp   injp gatep 0
+Vxn   injn gaten 0
+Izp   vss injp dc 0 ac {adi/2}
+Izn   vss injn dc 0 ac {-adi/2}
+
+* common-mode break
+Vzc   injc cmout dc 0 ac {acv}
+Vxc   injc cmgate 0
+Izc   vss injc dc 0 ac {aci}
+
+* DC paths for the floating nodes. The summing nodes start at vcmi after the
+* rs reset, and cmout holds the level that the refresh settles to, through
+* about the refresh's own resistance (1/(fs Cs) near 100 Mohm). Each path acts
+* three decades or more below the loop crossover.
+Rsp   sump vcmi 100Meg
+Rsn   sumn vcmi 100Meg
+Ecm   cmhold vss vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcmo)'
+Rcm   cmout cmhold 100Meg
+.ends loop
+
+* ----------------------------------------------------------------------------
+* Supply, bias and frozen phases
+* ----------------------------------------------------------------------------
+
+Vdd   vsup 0 {vdd}
+Rdd   vsup vdd 1
+Xbias vbp vbpc vbnc vbn vcmo vcmi vdd 0 bias_gen
+
+Vhi   hi 0 {vdd}
+Rp1   hi p1 1k
+Rp1b  0 p1b 1k
+Rp2   0 p2 1k
+Rp2b  hi p2b 1k
+
+* ----------------------------------------------------------------------------
+* Loops, smallest and largest channel of each amplifier
+* ----------------------------------------------------------------------------
+
+* ota a integrates U on D in p1
+Xa1   vbp vbpc vbnc vbn vcmo vcmi p1 p1b p2 p2b vdd 0 loop cf=12p    cin=1.53p
+Xa23  vbp vbpc vbnc vbn vcmo vcmi p1 p1b p2 p2b vdd 0 loop cf=6p     cin=10.76p
+* ota b integrates A and J on B with F in p2
+Xb1   vbp vbpc vbnc vbn vcmo vcmi p2 p2b p1 p1b vdd 0 loop cf=12.446p cin=2.005p
+Xb23  vbp vbpc vbnc vbn vcmo vcmi p2 p2b p1 p1b vdd 0 loop cf=7.29p  cin=12.461p
+* ota c integrates U2 on D2 in p2
+Xc1   vbp vbpc vbnc vbn vcmo vcmi p2 p2b p1 p1b vdd 0 loop cf=12p    cin=2.05p
+Xc23  vbp vbpc vbnc vbn vcmo vcmi p2 p2b p1 p1b vdd 0 loop cf=6p     cin=11.2p
+* ota d integrates J2 and A2 on B2 with F2 in p1
+Xd1   vbp vbpc vbnc vbn vcmo vcmi p1 p1b p2 p2b vdd 0 loop cf=12.599p cin=3.317p
+Xd23  vbp vbpc vbnc vbn vcmo vcmi p1 p1b p2 p2b vdd 0 loop cf=7.075p cin=12.887p
+* sign stage transfers Cs into Cf in p1
+Xe    vbp vbpc vbnc vbn vcmo vcmi p1 p1b p2 p2b vdd 0 loop cf=2p     cin=2p
+
+* ----------------------------------------------------------------------------
+* Loop gain and margins
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set loops = ( a1 a23 b1 b23 c1 c23 d1 d23 e )
+
+* differential, voltage then current injection
+alterparam adv=1
+reset
+ac dec 40 1k 1g
+foreach k $loops
+  let tv_{$k} = -(v(x{$k}.sump) - v(x{$k}.sumn)) / (v(x{$k}.injp) - v(x{$k}.injn))
+end
+alterparam adv=0
+alterparam adi=1
+reset
+ac dec 40 1k 1g
+foreach k $loops
+  let ti_{$k} = (v.x{$k}.vzp#branch - v.x{$k}.vzn#branch) / (v.x{$k}.vxp#branch - v.x{$k}.vxn#branch)
+end
+
+let pm_diff_deg = 360
+foreach k $loops
+  let tl = (ac1.tv_{$k} * ti_{$k} - 1) / (ac1.tv_{$k} + ti_{$k} + 2)
+  let tmag = mag(tl)
+  let tph = 180 / pi * cph(tl)
+  meas ac fu_diff_{$k} when tmag=1 fall=1
+  meas ac ph_diff_{$k} find tph at=fu_diff_{$k}
+  let pm = 180 + ph_diff_{$k}
+  echo "pm_diff_{$k} = $&pm"
+  if pm < pm_diff_deg
+    let pm_diff_deg = pm
+  end
+end
+set pm_diff_min = "$&pm_diff_deg"
+
+* common mode, voltage then current injection
+alterparam adi=0
+alterparam acv=1
+reset
+ac dec 40 1k 1g
+foreach k $loops
+  let tv_{$k} = -v(x{$k}.cmout) / v(x{$k}.injc)
+end
+alterparam acv=0
+alterparam aci=1
+reset
+ac dec 40 1k 1g
+foreach k $loops
+  let ti_{$k} = v.x{$k}.vzc#branch / v.x{$k}.vxc#branch
+end
+
+let pm_cm_deg = 360
+foreach k $loops
+  let tl = (ac3.tv_{$k} * ti_{$k} - 1) / (ac3.tv_{$k} + ti_{$k} + 2)
+  let tmag = mag(tl)
+  let tph = 180 / pi * cph(tl)
+  meas ac fu_cm_{$k} when tmag=1 fall=1
+  meas ac ph_cm_{$k} find tph at=fu_cm_{$k}
+  let pm = 180 + ph_cm_{$k}
+  echo "pm_cm_{$k} = $&pm"
+  if pm < pm_cm_deg
+    let pm_cm_deg = pm
+  end
+end
+
+echo "pm_diff_deg = $pm_diff_min"
+echo "pm_cm_deg = $&pm_cm_deg"
+.endc
+
+.end

@@ -1,0 +1,17 @@
+# slot_drv
+
+## 1. Design
+
+One slot_drv serves one slot in both biquads. It forms an enable from slot AND NOT clear and gates each phase with a NAND2. An sg13g2_inv_4 drives the true output and an sg13g2_buf_4 drives the complement for transmission gates, each into about 0.5 pF of switch gates. clear is buffered to s_clr and s_clrb for the switches that reset B and D. The outputs are listed in the following table.
+
+| Output | Function |
+|---|---|
+| s_p1, s_p1e, s_p2, s_p2e, s_we, s_wee | slot AND X AND NOT clear |
+| s_p1b, s_p2b, s_web | complements of s_p1, s_p2, s_we |
+| s_clr, s_clrb | clear and its complement |
+
+slot and clear change only at seq_clk, while every gated phase is low, so no output can glitch.
+
+## 2. Results
+
+In bench/clocks.sp the delay from seq_clk through slot_seq and slot_drv to s_we is 0.86 ns at tt, 1.43 ns at ss_cold and 0.58 ns at ff_hot. s_we rises in 0.76 ns (10 to 90%) at tt and 1.22 ns at ss_cold.
