@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 PRESETS  := tone burst power ringdown memory settle psrr
 
-.PHONY: all netlists synth arrays check-arrays presets test clean
+.PHONY: all netlists synth arrays check-arrays presets run topology test clean
 
 all: netlists synth presets
 
@@ -66,6 +66,16 @@ build/preset/%.ic: scripts/stimulus.tcl scripts/reference.tcl build/netlist/slot
 # ----------------------------------------------------------------------------
 
 include rtl/logic.mk
+
+# the whole front end at tt on a settled 1365 Hz tone
+run: all
+	signoff sim signoff/hunvox.toml tone --corner tt --out build/run
+	tclsh scripts/post.tcl report build/run/spec/tone/tt/tone.txt build/run/tone.png
+
+# equation 1a on transistors: zero at DC, ratio-free offset gain (R1)
+topology: all
+	signoff sim signoff/hunvox.toml topology --corner tt --out build/topology | tee build/topology.log
+	grep -Eq 'topology_failures=0([^0-9.]|$$)' build/topology.log
 
 test: all check-arrays
 	tclsh scripts/tests/all.tcl

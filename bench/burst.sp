@@ -10,7 +10,7 @@
 .param tone_stop={20.5*period}
 
 .save v(rectp) v(rectn)
-.tran 0.5u {44*period}
+.tran 0.1u {44*period}
 
 .control
 run

@@ -15,7 +15,7 @@
 +     v(xdut.xbq2.dsp) v(xdut.xbq2.dsn) v(xdut.xbq2.bsp) v(xdut.xbq2.bsn)
 +     v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.strobe) v(xdut.rs)
 +     v(xdut.xtime.we) v(xdut.xtime.wee) v(xdut.xtime.seq_clk)
-.tran 0.2u {3.5*period}
+.tran 0.1u {3.5*period}
 
 * ----------------------------------------------------------------------------
 * Boundary between channel 12 and channel 23

@@ -7,9 +7,9 @@
 .include ../build/preset/power.ic
 
 .save i(Vdd)
-.tran 0.5u {12*period}
+.tran 0.1u {8*period}
 
-* the last two frames, once the references have recovered from start
-.meas tran supply_a avg i(Vdd) from={4*period} to={12*period}
+* the second frame, once the references have recovered from the start
+.meas tran supply_a avg i(Vdd) from={4*period} to={8*period}
 .meas tran power_uw param='-supply_a*vdd*1e6'
 .end

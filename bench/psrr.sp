@@ -10,7 +10,7 @@
 .param tone_volts=0 step_at={8.5*period} step_volts=0.05
 
 .save v(xdut.b1p) v(xdut.b1n)
-.tran 0.5u {29.5*period}
+.tran 0.1u {29.5*period}
 
 .control
 run

@@ -10,7 +10,7 @@
 .param tone_volts=0
 
 .save v(xdut.b1p) v(xdut.b1n)
-.tran 0.5u {100.5*period}
+.tran 0.1u {100.5*period}
 
 .control
 run

@@ -8,6 +8,8 @@ source [file join $here wave.tcl]
 source [file join $here selectivity.tcl]
 source [file join $here compare.tcl]
 source [file join $here settle.tcl]
+source [file join $here ringdown.tcl]
+source [file join $here plot.tcl]
 
 namespace eval post {
     # sampled late in p1, when the rectified output is valid
@@ -30,10 +32,9 @@ proc post::rectified {data slot first count} {
 proc post::tone {path} {
     set data [wave::read $path {rect}]
     set frames [expr {[dict get [stimulus::bench tone] periods]/4}]
-    set first [expr {$frames/2}]
     set levels {}
     foreach slot {0 1 2 3} {
-        set samples [rectified $data $slot $first [expr {$frames - $first - 1}]]
+        set samples [rectified $data $slot 1 [expr {$frames - 2}]]
         dict set levels $slot $samples
         puts [format "level_slot%d_mv = %.4f" $slot [expr {1e3*[selectivity::mean $samples]}]]
     }
@@ -59,6 +60,27 @@ proc post::burst {path} {
     lassign [compare::error_pct $measured $expected] pct at
     puts [format "worst_frame = %d" $at]
     puts [format "error_pct = %.3f" $pct]
+}
+
+# every slot's rectified samples of a tone run, printed and plotted
+proc post::report {path picture} {
+    set data [wave::read $path {rect}]
+    set period [stimulus::period_s]
+    set frames [expr {int(([lindex [dict get $data time] end] - $stimulus::start_s)/$period/4) - 1}]
+    set series {}
+    foreach slot {0 1 2 3} channel {"channel 1" "channel 12" "channel 23" "zero input"} {
+        set samples [rectified $data $slot 0 $frames]
+        set times {}
+        set millivolts {}
+        foreach value $samples m [lsearch -all [lrepeat $frames x] x] {
+            lappend times [expr {1e3*($stimulus::start_s + (4*$m + $slot + 1.5)*$period)}]
+            lappend millivolts [format %.2f [expr {1e3*$value}]]
+        }
+        puts [format "slot %d (%s), mV: %s" $slot $channel [join $millivolts " "]]
+        lappend series [list $times $millivolts]
+    }
+    plot::png $picture $series
+    puts "plot: $picture"
 }
 
 # first crossing of half the swing after time from, rising or falling
@@ -134,6 +156,66 @@ proc post::psrr {path} {
     }
     puts [format "change_mv = %.4f" [expr {1e3*$worst}]]
     puts [format "psrr_db = %.3f" [expr {20*log10(0.05/$worst)}]]
+}
+
+# Settling level of each slot in four segments: none, an offset on the D
+# integrator's OTA, one on the B integrator's OTA, and a DC input step.
+# Equation 1a gives a shift of the offset on every slot from the first, none
+# from the second and none from the step.
+proc post::topology {path segment offset step} {
+    set data [wave::read $path {out}]
+    set period [stimulus::period_s]
+    set count [expr {$segment/4}]
+    set failures 0
+    foreach slot {0 1 2 3} {
+        set levels {}
+        foreach part {0 1 2 3} {
+            set samples [wave::slot_samples [dict get $data time] [dict get $data out] $stimulus::start_s $period $slot [expr {$part*$count}] $count 0.5e-6]
+            lappend levels [ringdown::level $samples]
+        }
+        lassign $levels base d_ota b_ota stepped
+        set shift_d [expr {$d_ota - $base}]
+        set shift_b [expr {$b_ota - $base}]
+        set shift_step [expr {$stepped - $base}]
+        puts [format "slot%d_d_ota_shift_mv = %.4f" $slot [expr {1e3*$shift_d}]]
+        puts [format "slot%d_b_ota_shift_mv = %.4f" $slot [expr {1e3*$shift_b}]]
+        puts [format "slot%d_step_shift_mv = %.4f" $slot [expr {1e3*$shift_step}]]
+        lappend d_shifts $shift_d
+        if {abs(abs($shift_d) - $offset) > 0.2*$offset} {incr failures}
+        if {abs($shift_b) > 0.2*$offset} {incr failures}
+        if {$slot < 3} {
+            set channel [lindex $reference::channels $slot]
+            set c [reference::coefficients $channel]
+            set lowpass [expr {[dict get $c J1]/[dict get $c A1]*$step}]
+            puts [format "slot%d_lowpass_mv = %.4f" $slot [expr {1e3*$lowpass}]]
+            if {abs($shift_step) > 0.1*abs($lowpass)} {incr failures}
+        }
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$d_shifts] - [tcl::mathfunc::min {*}$d_shifts]}]
+    puts [format "d_ota_spread_mv = %.4f" [expr {1e3*$spread}]]
+    if {$spread > 0.1*$offset} {incr failures}
+    puts "topology_failures = $failures"
+    return $failures
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "post.tcl" && [lindex $argv 0] eq "report"} {
+    if {[llength $argv] != 3 || [catch {post::report {*}[lrange $argv 1 end]} message]} {
+        puts stderr "post: [expr {[info exists message] ? $message : "usage: post.tcl report FILE PNG"}]"
+        exit 1
+    }
+    exit 0
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "post.tcl" && [lindex $argv 0] eq "topology"} {
+    if {[llength $argv] != 5} {
+        puts stderr "usage: post.tcl topology FILE SEGMENT OFFSET STEP"
+        exit 1
+    }
+    if {[catch {post::topology {*}[lrange $argv 1 end]} failures]} {
+        puts stderr "post: $failures"
+        exit 1
+    }
+    exit [expr {$failures > 0}]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "post.tcl"} {

@@ -14,9 +14,9 @@ namespace eval stimulus {
 
     # tone benches start settled on their tone
     variable benches {
-        tone   {hz 1365 amplitude 0.25 phase 0.0 periods 32 stop_period 1000}
+        tone   {hz 1365 amplitude 0.25 phase 0.0 periods 20 stop_period 1000}
         burst  {hz 1365 amplitude 0.25 phase 0.0 periods 44 stop_period 20}
-        power  {hz 1365 amplitude 0.25 phase 0.0 periods 12 stop_period 1000}
+        power  {hz 1365 amplitude 0.25 phase 0.0 periods 8 stop_period 1000}
     }
 
     # the others start from fixed states, one {v1 v2 v3 v4} per slot
@@ -121,26 +121,10 @@ proc stimulus::emptied {prefix biquad slot} {
     return $lines
 }
 
-# The common-mode loops of cmfb_sc have no DC path, so ngspice leaves their
-# control nodes anywhere and the OTAs start at a rail. cmfb_ic is the bench's
-# estimate of the settled control level.
-proc stimulus::common_mode {prefix} {
-    set lines {}
-    foreach biquad {1 2} {
-        set core $prefix.xbq$biquad.xcore
-        lappend lines ".ic v($core.dcm)={cmfb_ic} v($core.xdcmfb.bot1)={cmfb_ic} v($core.xdcmfb.bot2)={cmfb_ic}"
-        lappend lines ".ic v($core.bcm)={cmfb_ic} v($core.xbcmfb.bot1)={cmfb_ic} v($core.xbcmfb.bot2)={cmfb_ic}"
-    }
-    set sign $prefix.xsign
-    lappend lines ".ic v($sign.cmfb)={cmfb_ic} v($sign.xcm.bot1)={cmfb_ic} v($sign.xcm.bot2)={cmfb_ic}"
-    lappend lines ".ic v(rectp)={vdd/2} v(rectn)={vdd/2} v($sign.samplep)={vdd/2} v($sign.samplen)={vdd/2}"
-    lappend lines ".ic v($sign.sump)={vcmi_ic} v($sign.sumn)={vcmi_ic} v($sign.virtp)={vcmi_ic} v($sign.virtn)={vcmi_ic}"
-    return $lines
-}
-
-# states: one {v1 v2 v3 v4} per slot
+# states: one {v1 v2 v3 v4} per slot. The rectifier's SR latch starts with
+# q low, because ngspice otherwise leaves it metastable at mid-rail.
 proc stimulus::ic_lines {prefix states} {
-    set lines [common_mode $prefix]
+    set lines [list ".ic v($prefix.q)=0 v($prefix.qb)={vdd}"]
     foreach state $states slot {0 1 2 3} {
         lassign $state v1 v2 v3 v4
         lappend lines {*}[plates $prefix 1 $slot $v2 $v1]
@@ -200,7 +184,7 @@ proc stimulus::sequencer_wanted {} {
 proc stimulus::write_ic {path lines} {
     set handle [open $path w]
     puts $handle "* Settled presets written by scripts/stimulus.tcl"
-    puts $handle ".param vcmi_ic=0.3 cmfb_ic=0.32"
+    puts $handle ".param vcmi_ic=0.3"
     puts $handle [join $lines \n]
     close $handle
 }

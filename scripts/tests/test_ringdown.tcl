@@ -44,6 +44,19 @@ test biquad-ring {the difference equations ring at channel 12's design pole} -bo
     expr {abs([dict get [ringdown::fit $samples [reference::sample_hz]] f0_hz] - 1317.4) < 0.5}
 } -result 1
 
+test level-known {a ring about 0.05 V settles at 0.05 V, not at half} -body {
+    set level [ringdown::level [lrange [ring 1300.0 0.9 25 0.05] 0 5]]
+    expr {abs($level - 0.05) < 1e-9}
+} -result 1
+
+test level-sign {a ring about -0.05 V settles below zero} -body {
+    expr {[ringdown::level [lrange [ring 1300.0 0.9 25 -0.05] 0 7]] < -0.049}
+} -result 1
+
+test level-short {a level from five samples fails} -body {
+    ringdown::level [lrange [ring 1300.0 0.9 25 0.05] 0 4]
+} -returnCodes error -match glob -result {*6 samples*}
+
 test too-short {a fit of three samples fails} -body {
     ringdown::fit {0.1 0.2 0.1} [reference::sample_hz]
 } -returnCodes error -match glob -result {*8 samples*}
