@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 PRESETS  := tone burst power ringdown memory settle psrr
 
-.PHONY: all netlists synth arrays check-arrays presets run topology test clean
+.PHONY: all netlists synth arrays check-arrays presets run long topology test clean
 
 all: netlists synth presets
 
@@ -71,6 +71,12 @@ include rtl/logic.mk
 run: all
 	signoff sim signoff/hunvox.toml tone --corner tt --out build/run
 	tclsh scripts/post.tcl report build/run/spec/tone/tt/tone.txt build/run/tone.png
+
+# rows whose benches are too long for CI, run at tt
+long: all
+	signoff sim signoff/hunvox.toml long_burst --corner tt --out build/long_burst
+	signoff sim signoff/hunvox.toml long_ringdown --corner tt --out build/long_ringdown
+	signoff sim signoff/hunvox.toml long_psrr --corner tt --samples 16 --out build/long_psrr
 
 # equation 1a on transistors: zero at DC, ratio-free offset gain (R1)
 topology: all

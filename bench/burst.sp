@@ -10,7 +10,7 @@
 .param tone_stop={20.5*period}
 
 .save v(rectp) v(rectn)
-.tran 0.1u {44*period}
+.tran 0.1u {41*period}
 
 .control
 run

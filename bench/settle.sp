@@ -16,7 +16,7 @@
 +     v(xdut.xbq1.xs2.fpl) v(xdut.xbq1.xs2.fnl) v(xdut.xbq2.xs2.upl) v(xdut.xbq2.xs2.unl)
 +     v(xdut.xbq2.xs2.apl) v(xdut.xbq2.xs2.anl) v(xdut.xbq2.xs2.jpl) v(xdut.xbq2.xs2.jnl)
 +     v(xdut.xbq2.xs2.fpl) v(xdut.xbq2.xs2.fnl)
-.tran 50n {3.5*period} 0 50n
+.tran 50n {3.5*period + 0.5u} 0 50n
 
 .control
 run

@@ -1,23 +1,24 @@
 Hunvox rectifier threshold
 * ----------------------------------------------------------------------------
-* threshold.sp    Rectifier sign threshold by input staircase
+* threshold.sp    Rectifier sign threshold by bisection
 * ----------------------------------------------------------------------------
 
 .include $ROOT/spice/sign_stage.spice
 
 * ----------------------------------------------------------------------------
-* Timing
+* Timing and search
 * ----------------------------------------------------------------------------
+* The first level moves at 74 us, after the bias has started (59 us at tt).
+* Eight steps over +-32 mV bracket the flip to 0.25 mV.
 .param period         = 23.99u
 .param half_period    = {period/2}
 .param edge           = 1n
 .param strobe_delay   = {period - 220n}
-.param settle_periods = 5
-.param levels         = 81
-.param lowest         = -30m
-.param stride         = 0.75m
+.param settle_periods = 3
 .param move_start     = 2u
-.param move_time      = 100n
+.param lowest         = -32m
+.param highest        = 32m
+.param steps          = 8
 
 * ----------------------------------------------------------------------------
 * Supply and bias
@@ -44,16 +45,13 @@ XD4  p2e    c2e vdd 0 sg13g2_buf_2
 XD5  strobe cs  vdd 0 sg13g2_buf_2
 
 * ----------------------------------------------------------------------------
-* Input staircase
+* Input level
 * ----------------------------------------------------------------------------
-* One level a period, rising through every level. Each move ramps over
-* move_time early in p1, so the input has settled long before p2 samples it.
-.func stair_index(t) {floor((t - settle_periods*period - move_start)/period) - 1}
-.func stair_level(k) {min(max(k, 0), levels - 1)}
-.func stair_ramp(t) {min(1, max(0, (t - settle_periods*period - move_start
-+ - (stair_index(t) + 1)*period)/move_time))}
-Bd diff 0 V = lowest + stride*(stair_level(stair_index(time))
-+ + (stair_level(stair_index(time) + 1) - stair_level(stair_index(time)))*stair_ramp(time))
+* The search alters Vlevel early in p1 of each step. The 100 ns filter gives
+* the move a real edge, and it has settled long before p2 samples it.
+Vlevel level 0 dc 0
+Rmove  level diff 100k
+Cmove  diff  0    1p
 Bp srcp 0 V = vdd/2 + v(diff)/2
 Bn srcn 0 V = vdd/2 - v(diff)/2
 
@@ -70,41 +68,63 @@ XSA inp inn strobe q qb vdd 0 strongarm
 XSS inp inn outp outn q qb p1 p1b p1e p2 p2b p2e vcmo vcmi vbp vbpc vbnc vbn
 + vdd 0 sign_stage
 
-* The strobe of the first period sets the SR latch, so it is defined long
-* before the first strobe that is measured.
-
 .csparam period = {period}
-.csparam half_period = {half_period}
 .csparam strobe_delay = {strobe_delay}
 .csparam settle_periods = {settle_periods}
-.csparam levels = {levels}
+.csparam move_start = {move_start}
+.csparam lowest = {lowest}
+.csparam highest = {highest}
+.csparam steps = {steps}
 
+* ----------------------------------------------------------------------------
+* Bisection, one strobe a step
+* ----------------------------------------------------------------------------
+* The transient pauses early in p1 of every step to move Vlevel, and the
+* strobe of that period decides which half of the interval is kept. The whole
+* search is one transient, so the bias start-up is paid once. The strobe of
+* period 0 sets the SR latch before the first measured strobe.
 .control
 set num_threads=1
-save v(inp) v(inn) v(srcp) v(srcn) v(q) v(qb) v(outp) v(outn)
-let runs = levels
-let stop = (settle_periods + runs + 2)*period
-tran 0.5u $&stop
-let source = v(srcp) - v(srcn)
-let pin = v(inp) - v(inn)
-let rectified = v(outp) - v(outn)
+save v(inp) v(inn) v(srcp) v(srcn) v(q) v(qb)
+let low = lowest
+let high = highest
+let level = (low + high)/2
+let finish = (settle_periods + steps)*period
+echo "# step source_v pin_v q_v" > threshold_steps.txt
 
-* ----------------------------------------------------------------------------
-* One row a strobe: source and pin differential, decision, rectified output
-* ----------------------------------------------------------------------------
-echo "# step source_v pin_v q_v rect_v" > threshold_steps.txt
+let pause = settle_periods*period + move_start
+stop when time > $&pause
+tran 0.5u $&finish
+
 let k = 0
-while k < runs
+while k < steps
+  alter vlevel dc = $&level
+  delete all
+  if k < steps - 1
+    let pause = (settle_periods + k + 1)*period + move_start
+    stop when time > $&pause
+  end
+  resume
+
   let strobe_time = (settle_periods + k)*period + strobe_delay
   let before = strobe_time - 2n
   let after = strobe_time + 150n
-  let held = (settle_periods + k + 1)*period + half_period - 60n
+  let source = v(srcp) - v(srcn)
+  let pin = v(inp) - v(inn)
   meas tran source_v find source at=$&strobe_time
   meas tran pin_v find pin at=$&before
   meas tran q_v find v(q) at=$&after
-  meas tran rect_v find rectified at=$&held
-  echo "$&k $&source_v $&pin_v $&q_v $&rect_v" >> threshold_steps.txt
+  meas tran qb_v find v(qb) at=$&after
+  echo "$&k $&source_v $&pin_v $&q_v" >> threshold_steps.txt
+
+  if q_v > qb_v
+    let high = level
+  else
+    let low = level
+  end
+  let level = (low + high)/2
   let k = k + 1
 end
+rusage time
 .endc
 .end

@@ -32,18 +32,18 @@ XWbop bop vss cparasitic C=80f
 XWbon bon vss cparasitic C=80f
 .ends
 
-.include frontend.inc
+.include biquad1.inc
 .include ../build/preset/psrr.ic
 
 * four segments of seg periods: none, D-OTA offset, B-OTA offset, input step
 .param seg=24 offset=5m tone_volts=0 dc_volts=0.2 dc_at={3*seg*period + 0.5*period}
 
-.save v(xdut.b1p) v(xdut.b1n)
+.save v(b1p) v(b1n)
 .tran 0.1u {4*seg*period + 0.5*period}
 
 .control
 run
-let out = v(xdut.b1p) - v(xdut.b1n)
+let out = v(b1p) - v(b1n)
 wrdata topology.txt out
 .endc
 .end

@@ -39,23 +39,26 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Blocks the product
      - J, A and F load the output OTA (ota b, ota d) with B, U alone loads
        the D integrator (ota a, ota c)
-     - ``make topology`` (DC step and offset checks on transistors),
-       scripts test ``zero-at-dc``, the agreement row (not built yet)
+     - ``make topology`` (DC step and offset checks on transistors, written
+       and not run yet, about 96 master periods), the whole-circuit settle
+       run at tt (channel 12 and 23 updates match equation 1a), scripts test
+       ``zero-at-dc``, the agreement row (not built yet)
    * - R2
      - From rest channel 12 needs about 400 master periods to settle, so
        tone and burst measured onset ringing
      - Misses a row
      - Every slot's B and D preset with .ic to the settled state of the
        difference equations (scripts/stimulus.tcl)
-     - tone, burst
+     - tone, long_burst
    * - R3
      - 150 whole-circuit periods took about 26 minutes against 10 minutes
        per bench
      - Misses a row
-     - Preset benches of 12 to 44 periods, CPU seconds per master period
-       measured before bench lengths were fixed, 1 pF unit capacitors
-     - CPU time per master period in the README, CI wall time in the
-       closing record
+     - Preset benches of 8 to 41 periods, 1 pF unit capacitors. Measured
+       cost is 100 to 140 CPU seconds per master period, so burst, ringdown
+       and psrr run by ``make long`` and not in CI
+     - CPU time per master period in the README and in
+       doc/notes/bench_cpu_time.md
    * - R4
      - OTA settling budget of 0.05% in 10 us left switched nodes at 0.1%
        only after 6.5 to 8.3 us at ss_cold
@@ -96,7 +99,7 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Blocks the rectifier
      - SR latch after the StrongARM, crossing switches gated by p1e with q
        or qb
-     - threshold, burst
+     - threshold, long_burst
    * - R10
      - A shorted F left the output OTA's summing node up to 120 mV above
        vcmi

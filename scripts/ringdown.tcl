@@ -8,18 +8,15 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval ringdown {}
 
 # Least squares on y(n) = c1 y(n-1) + c2 y(n-2) + d, so a settling offset
-# does not bias the poles.
-proc ringdown::fit {samples sample_hz {least 8}} {
-    if {[llength $samples] < $least} {
-        error "a ring-down fit needs $least samples or more, not [llength $samples]"
-    }
+# does not bias the poles. Returns {c1 c2 d}.
+proc ringdown::predict {samples} {
+    set m [lrepeat 3 [lrepeat 3 0.0]]
+    set v [lrepeat 3 0.0]
     foreach value $samples {
         if {![string is double -strict $value]} {
             error "the sample '$value' is no number"
         }
     }
-    set m [lrepeat 3 [lrepeat 3 0.0]]
-    set v [lrepeat 3 0.0]
     for {set n 2} {$n < [llength $samples]} {incr n} {
         set row [list [lindex $samples [expr {$n-1}]] [lindex $samples [expr {$n-2}]] 1.0]
         set y [lindex $samples $n]
@@ -30,7 +27,14 @@ proc ringdown::fit {samples sample_hz {least 8}} {
             lset v $i [expr {[lindex $v $i] + [lindex $row $i]*$y}]
         }
     }
-    lassign [solve3 $m $v] c1 c2 d
+    solve3 $m $v
+}
+
+proc ringdown::fit {samples sample_hz {least 8}} {
+    if {[llength $samples] < $least} {
+        error "a ring-down fit needs $least samples or more, not [llength $samples]"
+    }
+    lassign [predict $samples] c1 c2 d
     set r [expr {$c2 < 0 ? sqrt(-$c2) : 0.0}]
     dict create f0_hz [reference::pole_from_prediction $c1 $c2 $sample_hz] radius $r offset [expr {$d/(1 - $c1 - $c2)}]
 }
@@ -40,22 +44,7 @@ proc ringdown::level {samples} {
     if {[llength $samples] < 6} {
         error "a settling level needs 6 samples or more, not [llength $samples]"
     }
-    set m [lrepeat 3 [lrepeat 3 0.0]]
-    set v [lrepeat 3 0.0]
-    for {set n 2} {$n < [llength $samples]} {incr n} {
-        set row [list [lindex $samples [expr {$n-1}]] [lindex $samples [expr {$n-2}]] 1.0]
-        set y [lindex $samples $n]
-        if {![string is double -strict $y]} {
-            error "the sample '$y' is no number"
-        }
-        for {set i 0} {$i < 3} {incr i} {
-            for {set j 0} {$j < 3} {incr j} {
-                lset m $i $j [expr {[lindex $m $i $j] + [lindex $row $i]*[lindex $row $j]}]
-            }
-            lset v $i [expr {[lindex $v $i] + [lindex $row $i]*$y}]
-        }
-    }
-    lassign [solve3 $m $v] c1 c2 d
+    lassign [predict $samples] c1 c2 d
     if {abs(1 - $c1 - $c2) < 1e-9} {
         error "the ring has a pole at DC, so it settles nowhere"
     }

@@ -18,7 +18,7 @@ proc arrays::side_um {pf} {
     set b 1.6e-10
     set c [expr {-$pf*1e-12}]
     set side [expr {(-$b + sqrt($b*$b - 4*$a*$c))/(2*$a)*1e6}]
-    expr {round($side/0.005)*0.005}
+    format %.3f [expr {round($side/0.005)*0.005}]
 }
 
 # whole units and one partial unit, after Nakayama's discrete value rounding

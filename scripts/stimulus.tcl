@@ -15,7 +15,7 @@ namespace eval stimulus {
     # tone benches start settled on their tone
     variable benches {
         tone   {hz 1365 amplitude 0.25 phase 0.0 periods 20 stop_period 1000}
-        burst  {hz 1365 amplitude 0.25 phase 0.0 periods 44 stop_period 20}
+        burst  {hz 1365 amplitude 0.25 phase 0.0 periods 41 stop_period 20}
         power  {hz 1365 amplitude 0.25 phase 0.0 periods 8 stop_period 1000}
     }
 
@@ -26,6 +26,9 @@ namespace eval stimulus {
         settle   {{0 0 0 0} {level level level level} {-level -level -level -level} {0 0 0 0}}
         psrr     {{0 0 0 0} {0 0 0 0} {0 0 0 0} {0 0 0 0}}
     }
+
+    # benches of biquad 1 alone (bench/biquad1.inc)
+    variable first_only {ringdown psrr}
 }
 
 proc stimulus::period_s {} {
@@ -204,6 +207,9 @@ if {[info exists argv0] && [file tail $argv0] eq "stimulus.tcl"} {
             set states [stimulus::settled [dict get $s hz] [dict get $s amplitude] [dict get $s phase] 2000]
         }
         set lines [stimulus::ic_lines xdut $states]
+        if {$name in $stimulus::first_only} {
+            set lines [lsearch -all -inline -not -regexp $lines {xbq2|xdut\.q\)}]
+        }
         lappend lines {*}[stimulus::sequencer_ic $netlist xdut.xtime.xseq [stimulus::sequencer_wanted]]
         stimulus::write_ic $output $lines
     } message]} {

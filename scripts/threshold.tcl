@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------
-# threshold.tcl    Rectifier sign threshold from the staircase table
+# threshold.tcl    Rectifier sign threshold from the bisection table
 # ----------------------------------------------------------------------------
 
-namespace eval threshold {}
+namespace eval threshold {
+    # widest bracket accepted, in V of source differential
+    variable resolution 0.5e-3
+}
 
-# rows of the table the threshold bench writes: step source_v pin_v q_v rect_v
+# rows of the table the threshold bench writes: step source_v pin_v q_v
 proc threshold::read_table {path} {
     if {![file readable $path]} {
-        error "no staircase table $path"
+        error "no search table $path"
     }
     set handle [open $path r]
     set text [read $handle]
@@ -21,8 +24,8 @@ proc threshold::read_table {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 5} {
-            error "$path line $number has [llength $line] columns, not 5"
+        if {[llength $line] != 4} {
+            error "$path line $number has [llength $line] columns, not 4"
         }
         foreach value $line {
             if {![string is double -strict $value]} {
@@ -48,42 +51,50 @@ proc threshold::decision {q vdd} {
     error "q = $q V is neither low nor high at vdd = $vdd V"
 }
 
-# Source and pin differential where the decision flips, each the midpoint of
-# the two strobes around the flip. The source must rise at every strobe, and
-# the decision must change exactly once, from q low to q high.
-proc threshold::flip {rows vdd} {
-    set changes {}
-    set previous {}
+# The two strobes around the flip: the highest source with q low and the
+# lowest source with q high. Every strobe with q high must lie above every
+# strobe with q low, and the two must be no further apart than the resolution.
+proc threshold::bracket {rows vdd} {
+    variable resolution
+    set lows {}
+    set highs {}
     foreach row $rows {
-        set row [lreplace $row 3 3 [decision [lindex $row 3] $vdd]]
-        if {$previous ne ""} {
-            if {[lindex $row 1] <= [lindex $previous 1]} {
-                error "the source falls from strobe [lindex $previous 0] to [lindex $row 0]"
-            }
-            if {[lindex $row 3] != [lindex $previous 3]} {
-                lappend changes [list $previous $row]
-            }
+        if {[decision [lindex $row 3] $vdd]} {
+            lappend highs $row
+        } else {
+            lappend lows $row
         }
-        set previous $row
     }
-    if {[llength $changes] == 0} {
-        error "the decision never changes over the staircase"
+    if {[llength $lows] == 0 || [llength $highs] == 0} {
+        error "the decision never changes over the search"
     }
-    if {[llength $changes] > 1} {
-        error "the decision changes [llength $changes] times over the staircase"
+    set lows [lsort -real -index 1 $lows]
+    set highs [lsort -real -index 1 $highs]
+    set below [lindex $lows end]
+    set above [lindex $highs 0]
+
+    if {[lindex $above 1] <= [lindex $below 1]} {
+        if {[lindex $highs end 1] < [lindex $lows 0 1]} {
+            error "q falls as the source rises, so the sign is swapped"
+        }
+        error [format "q is high at %.3f mV but low at %.3f mV" \
+            [expr {1e3*[lindex $above 1]}] [expr {1e3*[lindex $below 1]}]]
     }
-    lassign [lindex $changes 0] before after
-    if {[lindex $after 3] != 1} {
-        error "q falls as the source rises, so the sign is swapped"
+
+    set width [expr {[lindex $above 1] - [lindex $below 1]}]
+    if {$width > $resolution*(1 + 1e-6)} {
+        error [format "the flip is bracketed to %.3f mV, wider than %.3f mV" \
+            [expr {1e3*$width}] [expr {1e3*$resolution}]]
     }
-    set source [expr {([lindex $before 1] + [lindex $after 1])/2.0}]
-    set pin [expr {([lindex $before 2] + [lindex $after 2])/2.0}]
-    list $source $pin
+    list $below $above
 }
 
-# threshold as a magnitude and the comparator offset with its sign, both in mV
+# threshold as a magnitude and the comparator offset with its sign, both in
+# mV, each the midpoint of the two strobes around the flip
 proc threshold::measure {rows vdd} {
-    lassign [flip $rows $vdd] source pin
+    lassign [bracket $rows $vdd] below above
+    set source [expr {([lindex $below 1] + [lindex $above 1])/2.0}]
+    set pin [expr {([lindex $below 2] + [lindex $above 2])/2.0}]
     list [expr {1e3*abs($source)}] [expr {1e3*$pin}]
 }
 
