@@ -31,10 +31,11 @@ proc post::rectified {data slot first count} {
 
 proc post::tone {path} {
     set data [wave::read $path {rect}]
-    set frames [expr {[dict get [stimulus::bench tone] periods]/4}]
+    # frame 0 is left out, and every slot's last sample must be on the output
+    set count [expr {([dict get [stimulus::bench tone] periods] - 5)/4}]
     set levels {}
     foreach slot {0 1 2 3} {
-        set samples [rectified $data $slot 1 [expr {$frames - 2}]]
+        set samples [rectified $data $slot 1 $count]
         dict set levels $slot $samples
         puts [format "level_slot%d_mv = %.4f" $slot [expr {1e3*[selectivity::mean $samples]}]]
     }
