@@ -46,10 +46,10 @@
 * Channel 23's states late in its period, and the least summing node
 * ----------------------------------------------------------------------------
 
-.meas tran ota_b find v(xdut.b1p,xdut.b1n) at={3.5*period - 0.5u}
-.meas tran ota_d find v(xdut.b2p,xdut.b2n) at={3.5*period - 0.5u}
-.meas tran ota_a find v(xdut.xbq1.dop,xdut.xbq1.don) at={3.5*period - 0.5u}
-.meas tran ota_c find v(xdut.xbq2.dop,xdut.xbq2.don) at={3.5*period - 0.5u}
+.meas tran ota_b find par('v(xdut.b1p)-v(xdut.b1n)') at={3.5*period - 0.5u}
+.meas tran ota_d find par('v(xdut.b2p)-v(xdut.b2n)') at={3.5*period - 0.5u}
+.meas tran ota_a find par('v(xdut.xbq1.dop)-v(xdut.xbq1.don)') at={3.5*period - 0.5u}
+.meas tran ota_c find par('v(xdut.xbq2.dop)-v(xdut.xbq2.don)') at={3.5*period - 0.5u}
 .meas tran low_a min v(xdut.xbq1.dsp) from={2.5*period} to={3.5*period}
 .meas tran low_b min v(xdut.xbq1.bsp) from={2.5*period} to={3.5*period}
 .meas tran low_c min v(xdut.xbq2.dsp) from={2.5*period} to={3.5*period}

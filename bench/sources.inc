@@ -8,6 +8,11 @@
 * with timestep too small.
 .options klu method=gear maxord=2 itl4=100 rshunt=1e12
 
+* Starting guesses for bias_gen, without which ss_cold found no operating
+* point (gmin and source stepping failed at the divider node vtop)
+.nodeset v(xdut.xbias.vtop)={0.75*vdd} v(xdut.vcmo)={vdd/2} v(xdut.vcmi)={vdd/4}
+.nodeset v(xdut.vbp)={vdd-0.5} v(xdut.vbn)=0.32 v(xdut.vbnc)=0.6 v(xdut.vbpc)={vdd-0.75}
+
 .param period=23.9923225e-6
 .param tone_hz=1365 tone_volts=0.25 tone_stop=1 dc_volts=0 dc_at=1
 .param step_at=1 step_volts=0

@@ -7,7 +7,7 @@
 .include ../build/preset/tone.ic
 
 .save v(rectp) v(rectn)
-.tran 0.1u {14*period}
+.tran 0.1u {13*period}
 
 .control
 run

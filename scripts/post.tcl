@@ -108,7 +108,8 @@ proc post::edge {times values from direction} {
 }
 
 # Every node is judged in the window of its use: from the slot change to the
-# end of p1, and over p2.
+# end of p1, and over p2. Each window ends 60 ns before its phase falls, so
+# that the early phase's own edge is left out.
 proc post::settle {path} {
     set nodes {ota_a ota_b ota_c ota_d u1 a1 f1 u2 a2 j2 f2}
     set data [wave::read $path [list p1 p2 we {*}$nodes]]
@@ -128,9 +129,9 @@ proc post::settle {path} {
     dict for {node uses} $windows {
         foreach use $uses {
             if {$use eq "first"} {
-                set time [settle::time_s $times [dict get $data $node] $we_rise [expr {$p1_fall - 20e-9}] 0.001]
+                set time [settle::time_s $times [dict get $data $node] $we_rise [expr {$p1_fall - 60e-9}] 0.001]
             } else {
-                set time [settle::time_s $times [dict get $data $node] $p2_rise [expr {$p2_fall - 20e-9}] 0.001]
+                set time [settle::time_s $times [dict get $data $node] $p2_rise [expr {$p2_fall - 60e-9}] 0.001]
             }
             puts [format "%s_%s_us = %.4f" $node $use [expr {$time*1e6}]]
             set worst [expr {max($worst, $time)}]

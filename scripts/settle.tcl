@@ -5,7 +5,9 @@
 namespace eval settle {}
 
 # Time from the window's start until the node last leaves a band of the given
-# share of its step, about its value at the window's end.
+# share of its step, about its value at the window's end. The step is the
+# largest excursion from that value, so a held node disturbed by a switch is
+# judged on its disturbance.
 proc settle::time_s {times values start end share} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "the waveform has [llength $times] times and [llength $values] values"
@@ -34,7 +36,12 @@ proc settle::time_s {times values start end share} {
     if {$first eq "" || $final eq ""} {
         error "the window $start to $end holds no samples"
     }
-    set step [expr {abs($final - $first)}]
+    set step 0.0
+    foreach t $times v $values {
+        if {$t >= $start && $t <= $end} {
+            set step [expr {max($step, abs($v - $final))}]
+        }
+    }
     if {$step == 0} {
         return 0.0
     }

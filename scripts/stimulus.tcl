@@ -14,7 +14,7 @@ namespace eval stimulus {
 
     # tone benches start settled on their tone
     variable benches {
-        tone   {hz 1365 amplitude 0.25 phase 0.0 periods 14 stop_period 1000}
+        tone   {hz 1365 amplitude 0.25 phase 0.0 periods 13 stop_period 1000}
         burst  {hz 1365 amplitude 0.25 phase 0.0 periods 41 stop_period 20}
         power  {hz 1365 amplitude 0.25 phase 0.0 periods 8 stop_period 1000}
     }

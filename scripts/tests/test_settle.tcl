@@ -49,6 +49,18 @@ test ringing {a late overshoot counts} -body {
     expr {abs($t - 4e-6) < 2e-9}
 } -result 1
 
+test disturbance {a held node kicked by 10 mV is judged on the kick} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i*1e-9}]
+        lappend times $t
+        lappend values [expr {$t < 1e-6 ? 0.6 : 0.6 + 0.01*exp(-($t - 1e-6)/100e-9)}]
+    }
+    set t [settle::time_s $times $values 1e-6 10e-6 0.001]
+    expr {abs($t - 690.8e-9) < 3e-9}
+} -result 1
+
 test empty-window {a window with no samples fails} -body {
     lassign [exponential 100e-9 0.3] times values
     settle::time_s $times $values 20e-6 30e-6 0.001
