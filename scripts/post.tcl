@@ -78,8 +78,18 @@ proc post::report {path picture} {
             lappend millivolts [format %.2f [expr {1e3*$value}]]
         }
         puts [format "slot %d (%s), mV: %s" $slot $channel [join $millivolts " "]]
-        lappend series [list $times $millivolts]
     }
+
+    # the rectified output itself, one point in twenty
+    set times {}
+    set millivolts {}
+    foreach t [dict get $data time] value [dict get $data rect] index [lsearch -all [dict get $data time] *] {
+        if {$index % 20 == 0} {
+            lappend times [expr {1e3*$t}]
+            lappend millivolts [expr {1e3*$value}]
+        }
+    }
+    lappend series [list $times $millivolts]
     plot::png $picture $series
     puts "plot: $picture"
 }

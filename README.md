@@ -33,7 +33,31 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 Every figure below comes from a transistor-level run of the schematic netlists (no layout is drawn yet), with the command named in the last column. The limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`.
 
-RESULTS_TABLE
+The following table gives each row's worst figure. "CI run" is `bash .ci/run` in a clean clone of commit 44920d6 (signoff sim outputs under build/signoff/hunvox/spec), "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER` on the commit named. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow) and ff_hot (1.32 V, 85 C, fast).
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| function_typical | >= 20 dB | 44.4 dB (channel 12 227.5 mV, largest other slot 1.37 mV) | tt | schematic | CI run, post on the transient up to its stop at 312 us, which holds every sample the figure uses |
+| power | <= 250 uW | 103.9 uW | tt | schematic | CI run |
+| threshold | <= 12 mV | 3.875 mV worst of 16 seeds (StrongARM offset 3.878 mV) | tt | schematic | CI run |
+| settling | <= 6 us | 2.58 us, 5.42 us, 11.77 us (missed) | tt, ff_hot, ss_cold | schematic | CI run waveforms with the corrected post (tt, ff_hot), sim at 4234250 (ss_cold) |
+| stability_diff | >= 60 deg | 84.0, 86.9, 82.5 deg | tt, ss_cold, ff_hot | schematic | CI run |
+| stability_cm | >= 45 deg | 84.0, 77.0, 83.4 deg | tt, ss_cold, ff_hot | schematic | CI run |
+| startup | <= 100 us | 59.2, 47.8, 59.2 us (1 us ramp); 0, 0.24, 0 us (1 ms ramp) | tt, ss_cold, ff_hot | schematic | CI run |
+| logic_bench | 0 | 0 failures of 475 checks | RTL | Icarus | CI run |
+| logic_reset | 0 | 0 unknown outputs in 1130 samples | RTL | Icarus | CI run |
+| memory | <= -40 dB | not measured | all | schematic | transient stops at ss_cold; measures mended after the CI run |
+| function | <= 5 % | not measured | all | schematic | long_burst stops at 312 us at tt, not run in CI |
+| resonance | <= 2 % | not measured | all | schematic | long_ringdown stops at 84 us at tt, not run in CI |
+| psrr | >= 36 dB | not measured | tt, 16 seeds | schematic (extracted wanted) | long_psrr not run |
+| offset, range, agreement | model rows | not built | | model | |
+| flow_drc, flow_setup, flow_hold | flow rows | not built | | | |
+
+A whole-circuit master period costs about 90 CPU seconds at tt with eight runs sharing the eight cores (power bench, 8 periods and the operating point in about 13 CPU minutes), and the biquad 1 deck ran its operating point and 3.5 periods in 6 wall minutes with nine to ten runs on the eight cores. The plan had assumed 5 to 15 seconds, so the benches of 41 periods and more run outside CI (doc/notes/bench_cpu_time.md).
+
+The rectified output of that tone run is plotted below against time (made by `tclsh scripts/post.tcl report`, which `make run` calls). Channel 12 gives one pulse a frame, and the other three slots stay near zero.
+
+![Rectified samples of the four slots on a 1365 Hz tone](doc/img/tone.png)
 
 ## 3. Use
 
