@@ -1,0 +1,17 @@
+# Hunvox architecture notes
+
+## 1. Departures from the plan
+
+The design follows the plan's blocks, phases and boundary order. It departs from the plan where the following table says, each for the reason given.
+
+| Item | Plan | Design | Reason |
+|---|---|---|---|
+| sw_tg, sw_n ports | a b g gb, a b g | a b g gb vdd vss, a b g vss | the bulks of the switch devices need their supplies as ports, for netlisting and for LVS of the drawn biquad |
+| slot_drv outputs | the gated phases of one slot | s_p1 s_p1b s_p1e s_p2 s_p2b s_p2e s_we s_web s_wee s_clr s_clrb | transmission gates need both polarities, and clear drives per-slot switches that reset B and D to (vcmi, vcmo) |
+| Reset switches of U, A, J and F | gated by slot and phase | driven by the ungated phases | every slot's empty capacitors are reset in every period, which needs no slot bit, and only switches that reach shared nodes are slot-gated |
+| Unit capacitor | 0.5 pF or more | 1 pF (25.77 um square) | halves the number of units (658 in both biquads) for simulation and extraction, with 0.04% matching per unit |
+| J of biquad 2 | sampled | connected straight from ota b's held output in p1 | ota b holds the slot's output through p1, so J2 needs no sampling phase, and its delay is the z^-1 of equation 1a |
+
+## 2. Coefficients
+
+The biquad coefficients of equation 1a come from the pole pairs in the plan. U is set to 2 sin(w0 T / 2) so that both integrators swing alike at the pole, A = AU/U, J1 puts biquad 1's peak at 0 dB and J2 puts the cascade's peak at 0 dB. scripts/reference.tcl computes them and scripts/tests/test_reference.tcl checks the band edges of channels 12 and 23 against the plan.
