@@ -43,91 +43,49 @@
 .meas tran gap_we_p1_ns      param='(t_p1_rise - t_we_rise)*1e9'
 
 * ----------------------------------------------------------------------------
-* Channel 23's states late in its period, and the least summing node
+* Channel 12 at full scale in both signs, then at twice full scale
 * ----------------------------------------------------------------------------
 
-.meas tran ota_b find par('v(xdut.b1p)-v(xdut.b1n)') at={3.5*period - 0.5u}
-.meas tran ota_d find par('v(xdut.b2p)-v(xdut.b2n)') at={3.5*period - 0.5u}
-.meas tran ota_a find par('v(xdut.xbq1.dop)-v(xdut.xbq1.don)') at={3.5*period - 0.5u}
-.meas tran ota_c find par('v(xdut.xbq2.dop)-v(xdut.xbq2.don)') at={3.5*period - 0.5u}
-.meas tran low_a min v(xdut.xbq1.dsp) from={2.5*period} to={3.5*period}
-.meas tran low_b min v(xdut.xbq1.bsp) from={2.5*period} to={3.5*period}
-.meas tran low_c min v(xdut.xbq2.dsp) from={2.5*period} to={3.5*period}
-.meas tran low_d min v(xdut.xbq2.bsp) from={2.5*period} to={3.5*period}
-.meas tran low_an min v(xdut.xbq1.dsn) from={2.5*period} to={3.5*period}
-.meas tran low_bn min v(xdut.xbq1.bsn) from={2.5*period} to={3.5*period}
-.meas tran low_cn min v(xdut.xbq2.dsn) from={2.5*period} to={3.5*period}
-.meas tran low_dn min v(xdut.xbq2.bsn) from={2.5*period} to={3.5*period}
-
-* ----------------------------------------------------------------------------
-* Full scale in both signs, then twice full scale
-* ----------------------------------------------------------------------------
-
-* Each figure is half the change of channel 23's states between channel 12
-* at +level and at -level, so the slot's own offset drops out.
+* Each run writes channel 23's four OTA outputs late in its period and the
+* least summing-node voltage. scripts/post.tcl memory takes half the change
+* between the two signs, so the slot's own offset drops out.
 .control
-alterparam level=0.5
-reset
-run
-alterparam level=-0.5
-reset
-run
-alterparam level=1.0
-reset
-run
-alterparam level=-1.0
-reset
-run
-let share_b = abs(tran1.ota_b - tran2.ota_b)/2
-let share_d = abs(tran1.ota_d - tran2.ota_d)/2
-let share_a = abs(tran1.ota_a - tran2.ota_a)/2
-let share_c = abs(tran1.ota_c - tran2.ota_c)/2
-let worst = share_b
-if share_d > worst
-  let worst = share_d
+echo "# level ota_b ota_d ota_a ota_c summing_min" > memory_runs.txt
+foreach level 0.5 -0.5 1 -1
+  alterparam level=$level
+  reset
+  run
+  meas tran bp find v(xdut.b1p) at=83.4731u
+  meas tran bn find v(xdut.b1n) at=83.4731u
+  meas tran dp find v(xdut.b2p) at=83.4731u
+  meas tran dn find v(xdut.b2n) at=83.4731u
+  meas tran ap find v(xdut.xbq1.dop) at=83.4731u
+  meas tran an find v(xdut.xbq1.don) at=83.4731u
+  meas tran cp find v(xdut.xbq2.dop) at=83.4731u
+  meas tran cn find v(xdut.xbq2.don) at=83.4731u
+  meas tran l1 min v(xdut.xbq1.dsp) from=59.9808u to=83.9731u
+  meas tran l2 min v(xdut.xbq1.dsn) from=59.9808u to=83.9731u
+  meas tran l3 min v(xdut.xbq1.bsp) from=59.9808u to=83.9731u
+  meas tran l4 min v(xdut.xbq1.bsn) from=59.9808u to=83.9731u
+  meas tran l5 min v(xdut.xbq2.dsp) from=59.9808u to=83.9731u
+  meas tran l6 min v(xdut.xbq2.dsn) from=59.9808u to=83.9731u
+  meas tran l7 min v(xdut.xbq2.bsp) from=59.9808u to=83.9731u
+  meas tran l8 min v(xdut.xbq2.bsn) from=59.9808u to=83.9731u
+  let b = bp - bn
+  let d = dp - dn
+  let a = ap - an
+  let c = cp - cn
+  let lows = vector(8)
+  let lows[0] = l1
+  let lows[1] = l2
+  let lows[2] = l3
+  let lows[3] = l4
+  let lows[4] = l5
+  let lows[5] = l6
+  let lows[6] = l7
+  let lows[7] = l8
+  let low = vecmin(lows)
+  echo "$level $&b $&d $&a $&c $&low" >> memory_runs.txt
 end
-if share_a > worst
-  let worst = share_a
-end
-if share_c > worst
-  let worst = share_c
-end
-let crosstalk_db = 20*log10(worst/0.5)
-let over_b = abs(tran3.ota_b - tran4.ota_b)/2
-let over_d = abs(tran3.ota_d - tran4.ota_d)/2
-let over_a = abs(tran3.ota_a - tran4.ota_a)/2
-let over_c = abs(tran3.ota_c - tran4.ota_c)/2
-let over = over_b
-if over_d > over
-  let over = over_d
-end
-if over_a > over
-  let over = over_a
-end
-if over_c > over
-  let over = over_c
-end
-let overload_db = 20*log10(over/0.5)
-let lows = vector(16)
-let lows[0] = tran3.low_a
-let lows[1] = tran3.low_b
-let lows[2] = tran3.low_c
-let lows[3] = tran3.low_d
-let lows[4] = tran3.low_an
-let lows[5] = tran3.low_bn
-let lows[6] = tran3.low_cn
-let lows[7] = tran3.low_dn
-let lows[8] = tran4.low_a
-let lows[9] = tran4.low_b
-let lows[10] = tran4.low_c
-let lows[11] = tran4.low_d
-let lows[12] = tran4.low_an
-let lows[13] = tran4.low_bn
-let lows[14] = tran4.low_cn
-let lows[15] = tran4.low_dn
-let summing_min_v = vecmin(lows)
-print crosstalk_db
-print overload_db
-print summing_min_v
 .endc
 .end

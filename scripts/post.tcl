@@ -63,6 +63,56 @@ proc post::burst {path} {
     puts [format "error_pct = %.3f" $pct]
 }
 
+# Channel 23's states after channel 12 at +-level: half the change between
+# the signs, as a share of full scale, worst of the four OTAs
+proc post::memory_share {rows plus minus} {
+    foreach row $rows {
+        set by([format %g [lindex $row 0]]) [lrange $row 1 4]
+    }
+    set plus [format %g $plus]
+    set minus [format %g $minus]
+    if {![info exists by($plus)] || ![info exists by($minus)]} {
+        error "no runs at levels $plus and $minus"
+    }
+    set worst 0.0
+    foreach high $by($plus) low $by($minus) {
+        set worst [expr {max($worst, abs($high - $low)/2.0)}]
+    }
+    if {$worst == 0} {
+        error "channel 23 did not move at all, which no circuit gives"
+    }
+    expr {20*log10($worst/$stimulus::full_scale)}
+}
+
+proc post::memory {path} {
+    if {![file readable $path]} {
+        error "no table $path"
+    }
+    set handle [open $path r]
+    set rows {}
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 6} {
+            error "$path: '$line' has [llength $line] columns, not 6"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "$path: '$value' is no number"
+            }
+        }
+        lappend rows $line
+    }
+    close $handle
+    set full [expr {$stimulus::full_scale}]
+    puts [format "crosstalk_db = %.3f" [memory_share $rows $full -$full]]
+    puts [format "overload_db = %.3f" [memory_share $rows [expr {2*$full}] [expr {-2*$full}]]]
+    set least [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 5}]]
+    puts [format "summing_min_v = %.4f" $least]
+}
+
 # every slot's rectified samples of a tone run, printed and plotted
 proc post::report {path picture} {
     set data [wave::read $path {rect}]
@@ -231,8 +281,8 @@ if {[info exists argv0] && [file tail $argv0] eq "post.tcl" && [lindex $argv 0] 
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "post.tcl"} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ni {tone burst settle psrr}} {
-        puts stderr "usage: post.tcl tone|burst|settle|psrr FILE"
+    if {[llength $argv] != 2 || [lindex $argv 0] ni {tone burst settle psrr memory}} {
+        puts stderr "usage: post.tcl tone|burst|settle|psrr|memory FILE"
         exit 1
     }
     if {[catch {post::[lindex $argv 0] [lindex $argv 1]} message]} {
