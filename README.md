@@ -46,7 +46,7 @@ The following table gives each row's worst figure. "CI run" is `bash .ci/run` in
 | startup | <= 100 us | 59.2, 47.8, 59.2 us (1 us ramp); 0, 0.24, 0 us (1 ms ramp) | tt, ss_cold, ff_hot | schematic | CI run |
 | logic_bench | 0 | 0 failures of 475 checks | RTL | Icarus | CI run |
 | logic_reset | 0 | 0 unknown outputs in 1130 samples | RTL | Icarus | CI run |
-| memory | <= -40 dB | MEMORY_TT | tt | schematic | MEMORY_RUN; at ss_cold the transient stops 48 us in, so the row is not measured there |
+| memory | <= -40 dB | not measured; partial at tt: after channel 12 at -0.5 V channel 23's states are 4.9 uV at most (-100 dB of full scale before offsets are removed), after +1 V 2.9 mV (-45 dB), and the +0.5 V run stopped at 72 us | tt | schematic | sim memory tt at 158ae15; at ss_cold the transient stops 48 us in |
 | function | <= 5 % | not measured | all | schematic | long_burst stops at 312 us at tt, not run in CI |
 | resonance | <= 2 % | not measured | all | schematic | long_ringdown stops at 84 us at tt, not run in CI |
 | psrr | >= 36 dB | not measured | tt, 16 seeds | schematic (extracted wanted) | long_psrr not run |
