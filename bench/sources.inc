@@ -4,8 +4,8 @@
 
 * KLU finds the operating point of the whole circuit where Sparse stalls.
 * Second-order gear with up to 100 iterations a step and a 1 Tohm shunt on
-* every node runs through the slot boundaries, where the defaults stopped
-* with timestep too small.
+* every node gets through more slot boundaries than the defaults did, but
+* the transient still stops at some clock edges with timestep too small.
 .options klu method=gear maxord=2 itl4=100 rshunt=1e12
 
 * Starting guesses for bias_gen, without which ss_cold found no operating

@@ -55,7 +55,7 @@ the fix and the test or run that covers it. A run named here is a bench of
        per bench
      - Misses a row
      - Preset benches of 8 to 41 periods, 1 pF unit capacitors. Measured
-       cost is 100 to 140 CPU seconds per master period, so burst, ringdown
+       cost is about 90 CPU seconds per master period, so burst, ringdown
        and psrr run by ``make long`` and not in CI
      - CPU time per master period in the README and in
        doc/notes/bench_cpu_time.md

@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The plan sized the transistor benches at 5 to 15 CPU seconds per master period for the whole circuit. The first runs took about 100 to 140 CPU seconds per master period at tt with eight runs sharing the eight cores (power bench: 8 periods and the operating point in 19.6 CPU minutes), and the biquad 1 deck (bench/biquad1.inc) was not much cheaper. At that rate the ten-frame burst (41 periods) costs about 70 CPU minutes a corner, the ring-down over 100 periods about 2 to 3 CPU hours a corner, and psrr's 16 seeds of 30 periods about 8 CPU hours.
+The plan sized the transistor benches at 5 to 15 CPU seconds per master period for the whole circuit. The runs took about 90 CPU seconds per master period at tt with eight runs sharing the eight cores (the CI run's power bench: 8 periods and the operating point in about 13 CPU minutes; an earlier run of it under heavier load took 19.6), and the biquad 1 deck (bench/biquad1.inc) was not much cheaper. At that rate the ten-frame burst (41 periods) costs about 70 CPU minutes a corner, the ring-down over 100 periods about 2 to 3 CPU hours a corner, and psrr's 16 seeds of 30 periods about 8 CPU hours.
 
 ## 2. Cause
 
