@@ -89,3 +89,25 @@ test: all check-arrays
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ----------------------------------------------------------------------------
+
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_bcs ff_wcs tt_hot_lv
+CROSS_BENCHES := stability startup threshold ringdown settle
+CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)@$(c).log))
+
+.PHONY: crossings
+
+# a run that fails still writes its log, so the table lists it
+crossings: all
+	@rm -f $(CROSS_LOGS)
+	$(MAKE) -j4 $(CROSS_LOGS)
+	tclsh scripts/crossings.tcl build/crossings signoff/hunvox.limits.toml bench/crossings.toml \
+	  "$(CROSS_BENCHES)" "$(CROSS_CORNERS)" > doc/crossings.md
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	-signoff sim bench/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	  --out build/crossings/$* > $@ 2>&1; echo "exit=$$?" >> $@
