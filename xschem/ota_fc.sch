@@ -38,7 +38,7 @@ N -20 0 -50 0 {lab=vbp}
 C {lab_pin.sym} -50 0 0 1 {name=l3 sig_type=std_logic lab=vbp}
 N 20 0 50 0 {lab=vdd}
 C {lab_pin.sym} 50 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {48u/2.08u ng=12, 7.5 uA tail, L trims out the higher Vds of M0} 60 -60 0 0 0.2 0.2 {}
+T {48u/2.08u ng=12, 8 uA tail, L trims out the higher Vds of M0} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M1
 l=1u
 w=64u
@@ -101,7 +101,7 @@ N 1060 0 1030 0 {lab=vbp}
 C {lab_pin.sym} 1030 0 0 1 {name=l15 sig_type=std_logic lab=vbp}
 N 1100 0 1130 0 {lab=vdd}
 C {lab_pin.sym} 1130 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {24u/2u ng=6, 3.75 uA, same 4u finger as M0} 1140 -60 0 0 0.2 0.2 {}
+T {24u/2u ng=6, 4 uA, same 4u finger as M0} 1140 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=M4
 l=2u
 w=24u
@@ -143,7 +143,7 @@ N 1780 0 1750 0 {lab=vbpc}
 C {lab_pin.sym} 1750 0 0 1 {name=l23 sig_type=std_logic lab=vbpc}
 N 1820 0 1850 0 {lab=vdd}
 C {lab_pin.sym} 1850 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {24u/1u ng=6, cascode, leaves 0.13 V over M3 at ss_cold} 1860 -60 0 0 0.2 0.2 {}
+T {24u/1u ng=6, cascode} 1860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M6
 l=1u
 w=24u
@@ -166,16 +166,16 @@ N 20 260 50 260 {lab=vdd}
 C {lab_pin.sym} 50 260 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {24u/1u ng=6, matched to M5} 60 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=M7
-l=3u
-w=18u
-ng=9
+l=5u
+w=24u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=3.72p
-as=3.72p
-pd=23.72u
-ps=23.72u
+ad=4.56p
+as=5.16p
+pd=28.56u
+ps=33.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 380 230 380 210 {lab=outp}
 C {lab_pin.sym} 380 210 0 0 {name=l29 sig_type=std_logic lab=outp}
@@ -185,18 +185,18 @@ N 340 260 310 260 {lab=vbnc}
 C {lab_pin.sym} 310 260 0 1 {name=l31 sig_type=std_logic lab=vbnc}
 N 380 260 410 260 {lab=vss}
 C {lab_pin.sym} 410 260 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {18u/3u ng=9, long L because NMOS gm/gds stays near 40} 420 200 0 0 0.2 0.2 {}
+T {24u/5u ng=12, long L because NMOS gm/gds stays near 40} 420 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=M8
-l=3u
-w=18u
-ng=9
+l=5u
+w=24u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-ad=3.72p
-as=3.72p
-pd=23.72u
-ps=23.72u
+ad=4.56p
+as=5.16p
+pd=28.56u
+ps=33.16u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 740 230 740 210 {lab=outn}
 C {lab_pin.sym} 740 210 0 0 {name=l33 sig_type=std_logic lab=outn}
@@ -206,9 +206,9 @@ N 700 260 670 260 {lab=vbnc}
 C {lab_pin.sym} 670 260 0 1 {name=l35 sig_type=std_logic lab=vbnc}
 N 740 260 770 260 {lab=vss}
 C {lab_pin.sym} 770 260 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {18u/3u ng=9, matched to M7} 780 200 0 0 0.2 0.2 {}
+T {24u/5u ng=12, matched to M7} 780 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=M9
-l=8u
+l=16u
 w=12u
 ng=6
 m=1
@@ -227,9 +227,9 @@ N 1060 260 1030 260 {lab=vbn}
 C {lab_pin.sym} 1030 260 0 1 {name=l39 sig_type=std_logic lab=vbn}
 N 1100 260 1130 260 {lab=vss}
 C {lab_pin.sym} 1130 260 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {12u/8u, ng=6, fixed half of the 7.5 uA sink, strong inversion for ro} 1140 200 0 0 0.2 0.2 {}
+T {12u/16u ng=6, fixed half of the sink, strong inversion for ro and low gm} 1140 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=M10
-l=8u
+l=16u
 w=12u
 ng=6
 m=1
@@ -248,9 +248,9 @@ N 1420 260 1390 260 {lab=vbn}
 C {lab_pin.sym} 1390 260 0 1 {name=l43 sig_type=std_logic lab=vbn}
 N 1460 260 1490 260 {lab=vss}
 C {lab_pin.sym} 1490 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {12u/8u, ng=6, matched to M9} 1500 200 0 0 0.2 0.2 {}
+T {12u/16u ng=6, matched to M9} 1500 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=M11
-l=8u
+l=16u
 w=12u
 ng=6
 m=1
@@ -269,9 +269,9 @@ N 1780 260 1750 260 {lab=cmfb}
 C {lab_pin.sym} 1750 260 0 1 {name=l47 sig_type=std_logic lab=cmfb}
 N 1820 260 1850 260 {lab=vss}
 C {lab_pin.sym} 1850 260 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {12u/8u, ng=6, half of the sink set by cmfb} 1860 200 0 0 0.2 0.2 {}
+T {12u/16u ng=6, half of the sink set by cmfb} 1860 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M12
-l=8u
+l=16u
 w=12u
 ng=6
 m=1
@@ -290,7 +290,7 @@ N -20 520 -50 520 {lab=cmfb}
 C {lab_pin.sym} -50 520 0 1 {name=l51 sig_type=std_logic lab=cmfb}
 N 20 520 50 520 {lab=vss}
 C {lab_pin.sym} 50 520 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {12u/8u, ng=6, matched to M11} 60 460 0 0 0.2 0.2 {}
+T {12u/16u ng=6, matched to M11} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 360 520 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 N 360 490 360 470 {lab=outp}
 C {lab_pin.sym} 360 470 0 0 {name=l53 sig_type=std_logic lab=outp}
