@@ -46,13 +46,19 @@ Vxc   injc cmgate 0
 Izc   vss injc dc 0 ac {aci}
 
 * DC paths for the floating nodes. The summing nodes start at vcmi after the
-* rs reset, and cmout holds the level that the refresh settles to, through
-* about the refresh's own resistance (1/(fs Cs) near 100 Mohm). Each path acts
-* three decades or more below the loop crossover.
+* rs reset, and cmout holds the level that the refresh settles to. 10 Gohm
+* across each feedback cap closes the differential loop at DC with a loop gain
+* near A/100, so the operating point has a true solution with the outputs at
+* their held level. The cmout path is 10 Mohm, well under the refresh's own
+* 1/(fs Cs), because the off refresh switches leak about 1 nA at ff_hot and
+* moved the output common mode by 63 mV through 100 Mohm. Each path acts three
+* decades or more below the loop crossover.
 Rsp   sump vcmi 100Meg
 Rsn   sumn vcmi 100Meg
+Rfp   outn sump 10G
+Rfn   outp sumn 10G
 Ecm   cmhold vss vol='v(vbn) + (v(outp) + v(outn))/2 - v(vcmo)'
-Rcm   cmout cmhold 100Meg
+Rcm   cmout cmhold 10Meg
 .ends loop
 
 * ----------------------------------------------------------------------------
@@ -89,12 +95,59 @@ Xd23  vbp vbpc vbnc vbn vcmo vcmi p1 p1b p2 p2b vdd 0 loop cf=7.075p cin=12.887p
 Xe    vbp vbpc vbnc vbn vcmo vcmi p1 p1b p2 p2b vdd 0 loop cf=2p     cin=2p
 
 * ----------------------------------------------------------------------------
+* Open-loop transfer curve
+* ----------------------------------------------------------------------------
+
+* ota b's load and a CMFB held at its settled level, for the gain over the
+* swing. The input is swept across the whole transfer curve.
+Vgd   gdiff 0 dc 0
+Egp   ginp vcmi gdiff 0 0.5
+Egn   ginn vcmi gdiff 0 -0.5
+Xg    ginp ginn goutp goutn gcm vbp vbpc vbnc vbn vdd 0 ota_fc
+Egcm  gcmh 0 vol='v(vbn) + (v(goutp) + v(goutn))/2 - v(vcmo)'
+Rgcm  gcmh gcm 100Meg
+Xglp  goutp 0 cap_cmim w=90u l=90u
+Xgln  goutn 0 cap_cmim w=90u l=90u
+
+* ----------------------------------------------------------------------------
 * Loop gain and margins
 * ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
 set loops = ( a1 a23 b1 b23 c1 c23 d1 d23 e )
+
+* operating point, checked against the levels the loops settle to
+op
+let op_errors = 0
+let tail_min_ua = 1e9
+let tail_max_ua = 0
+foreach k $loops
+  let cm_mv = ((v(x{$k}.outp) + v(x{$k}.outn)) / 2 - v(vcmo)) * 1000
+  let sum_mv = ((v(x{$k}.sump) + v(x{$k}.sumn)) / 2 - v(vcmi)) * 1000
+  let diff_mv = (v(x{$k}.outp) - v(x{$k}.outn)) * 1000
+  let tail_ua = abs(@n.x{$k}.xamp.xm0.nsg13_lv_pmos[ids]) * 1e6
+  echo "cm_{$k}_mv = $&cm_mv"
+  echo "tail_{$k}_ua = $&tail_ua"
+  if abs(cm_mv) > 25 or abs(sum_mv) > 15 or abs(diff_mv) > 10
+    echo "operating point of loop $k is off: cm $&cm_mv mV, summing node $&sum_mv mV, diff $&diff_mv mV"
+    let op_errors = op_errors + 1
+  end
+  if tail_ua < 7.5 or tail_ua > 9
+    echo "tail current of loop $k is off: $&tail_ua uA"
+    let op_errors = op_errors + 1
+  end
+  if tail_ua < tail_min_ua
+    let tail_min_ua = tail_ua
+  end
+  if tail_ua > tail_max_ua
+    let tail_max_ua = tail_ua
+  end
+end
+echo "op_errors = $&op_errors"
+set op_bad = "$&op_errors"
+echo "tail_min_ua = $&tail_min_ua"
+echo "tail_max_ua = $&tail_max_ua"
 
 * differential, voltage then current injection
 alterparam adv=1
@@ -156,8 +209,28 @@ foreach k $loops
   end
 end
 
-echo "pm_diff_deg = $pm_diff_min"
-echo "pm_cm_deg = $&pm_cm_deg"
+set pm_cm_min = "$&pm_cm_deg"
+
+* gain over the swing, vcmo +-0.3 V on each side
+dc Vgd -2m 2m 2u
+let vo = v(goutp) - v(goutn)
+let gain = abs(deriv(vo) / deriv(v(gdiff)))
+let inside = abs(vo) le 0.6
+let reach = vecmax(vo) ge 0.6 and vecmin(vo) le -0.6
+let gain_db_all = db(gain * inside + 1e9 * (1 - inside))
+let gain_min_db = vecmin(gain_db_all)
+meas dc gain_mid_db find gain_db_all when vo=0 cross=1
+echo "gain_mid_db = $&gain_mid_db"
+
+* A run whose operating point is off, or whose swing was not reached, prints
+* no figure, so its rows fail.
+if $op_bad = 0 and reach = 1
+  echo "gain_min_db = $&gain_min_db"
+  echo "pm_diff_deg = $pm_diff_min"
+  echo "pm_cm_deg = $pm_cm_min"
+else
+  echo "stability figures withheld: $op_bad operating point errors, swing reached $&reach"
+end
 .endc
 
 .end

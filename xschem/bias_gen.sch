@@ -168,7 +168,7 @@ N 1440 290 1440 310 {lab=vss}
 C {lab_pin.sym} 1440 310 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {rhigh 0.5u/19u, its falling R offsets the slow rise of rppd} 1470 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=M3
-l=2u
+l=4u
 w=8u
 ng=2
 m=1
@@ -187,9 +187,9 @@ N 1780 260 1750 260 {lab=vbp}
 C {lab_pin.sym} 1750 260 0 1 {name=l29 sig_type=std_logic lab=vbp}
 N 1820 260 1850 260 {lab=vdd}
 C {lab_pin.sym} 1850 260 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {8u/2u ng=2, diode, same 4u finger as the OTA sources} 1860 200 0 0 0.2 0.2 {}
+T {8u/4u ng=2, diode, same 4u finger and L as the OTA sources} 1860 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M4
-l=2u
+l=4u
 w=8u
 ng=2
 m=1
@@ -208,7 +208,7 @@ N -20 520 -50 520 {lab=vbp}
 C {lab_pin.sym} -50 520 0 1 {name=l33 sig_type=std_logic lab=vbp}
 N 20 520 50 520 {lab=vdd}
 C {lab_pin.sym} 50 520 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {8u/2u ng=2, 1.25 uA into M1} 60 460 0 0 0.2 0.2 {}
+T {8u/4u ng=2, 1.25 uA into M1} 60 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 520 0 0 {name=M5
 l=30u
 w=0.5u
@@ -273,7 +273,7 @@ N 1100 520 1130 520 {lab=vss}
 C {lab_pin.sym} 1130 520 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {1u/0.5u, pulls vbp down until the loop runs} 1140 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 520 0 0 {name=M10
-l=2u
+l=4u
 w=8u
 ng=2
 m=1
@@ -292,7 +292,7 @@ N 1420 520 1390 520 {lab=vbp}
 C {lab_pin.sym} 1390 520 0 1 {name=l49 sig_type=std_logic lab=vbp}
 N 1460 520 1490 520 {lab=vdd}
 C {lab_pin.sym} 1490 520 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {8u/2u ng=2, 1.25 uA from M3} 1500 460 0 0 0.2 0.2 {}
+T {8u/4u ng=2, 1.25 uA from M3} 1500 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=M11
 l=16u
 w=4u
@@ -336,7 +336,7 @@ N 20 780 50 780 {lab=vss}
 C {lab_pin.sym} 50 780 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {8u/5u ng=4, a third of the OTA cascode, so M11 sees the sink drain voltage} 60 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 780 0 0 {name=M12
-l=2u
+l=4u
 w=8u
 ng=2
 m=1
@@ -355,7 +355,7 @@ N 340 780 310 780 {lab=vbp}
 C {lab_pin.sym} 310 780 0 1 {name=l61 sig_type=std_logic lab=vbp}
 N 380 780 410 780 {lab=vdd}
 C {lab_pin.sym} 410 780 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {8u/2u ng=2, 1.25 uA from M3} 420 720 0 0 0.2 0.2 {}
+T {8u/4u ng=2, 1.25 uA from M3} 420 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=M13
 l=16u
 w=1u

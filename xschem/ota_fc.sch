@@ -19,7 +19,7 @@ C {ipin.sym} -300 20 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -300 60 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 100 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M0
-l=2.08u
+l=4.16u
 w=48u
 ng=12
 m=1
@@ -38,7 +38,7 @@ N -20 0 -50 0 {lab=vbp}
 C {lab_pin.sym} -50 0 0 1 {name=l3 sig_type=std_logic lab=vbp}
 N 20 0 50 0 {lab=vdd}
 C {lab_pin.sym} 50 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {48u/2.08u ng=12, 8 uA tail, L trims out the higher Vds of M0} 60 -60 0 0 0.2 0.2 {}
+T {48u/4.16u ng=12, 7.9 uA tail, L trims out the higher Vds of M0} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M1
 l=1u
 w=64u
@@ -82,7 +82,7 @@ N 740 0 770 0 {lab=tail}
 C {lab_pin.sym} 770 0 0 0 {name=l12 sig_type=std_logic lab=tail}
 T {64u/1u ng=8, matched to M1} 780 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M3
-l=2u
+l=4u
 w=24u
 ng=6
 m=1
@@ -101,9 +101,9 @@ N 1060 0 1030 0 {lab=vbp}
 C {lab_pin.sym} 1030 0 0 1 {name=l15 sig_type=std_logic lab=vbp}
 N 1100 0 1130 0 {lab=vdd}
 C {lab_pin.sym} 1130 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {24u/2u ng=6, 4 uA, same 4u finger as M0} 1140 -60 0 0 0.2 0.2 {}
+T {24u/4u ng=6, 4 uA, long for low gm, same 4u finger as M0} 1140 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=M4
-l=2u
+l=4u
 w=24u
 ng=6
 m=1
@@ -122,7 +122,7 @@ N 1420 0 1390 0 {lab=vbp}
 C {lab_pin.sym} 1390 0 0 1 {name=l19 sig_type=std_logic lab=vbp}
 N 1460 0 1490 0 {lab=vdd}
 C {lab_pin.sym} 1490 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {24u/2u ng=6, matched to M3} 1500 -60 0 0 0.2 0.2 {}
+T {24u/4u ng=6, matched to M3} 1500 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M5
 l=1u
 w=24u

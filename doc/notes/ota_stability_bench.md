@@ -2,8 +2,10 @@
 
 ## 1. Failure
 
-With all nine frozen loops in one deck, the default sparse solver failed gmin stepping and source stepping at tt and ff_hot. ngspice then took a transient operating point, which left vcmo at 0.38 V instead of 0.6 V because its 33 pF had not charged, and the margins came from a wrong bias point. Two loops alone converged.
+With all nine frozen loops in one deck, the default sparse solver failed gmin stepping and source stepping at tt and ff_hot. ngspice then took a transient operating point, which left vcmo at 0.38 V instead of 0.6 V because its 33 pF had not charged, and the margins came from a wrong bias point. KLU alone still failed every stepping method (singular matrix at a cmfb_sc plate and at an input device's noise node) and fell back to a transient operating point as well, because each loop had no differential feedback at DC: its summing nodes reached vcmi only through 100 Mohm, so the outputs sat wherever the open-loop gain put them.
 
 ## 2. Fix
 
-The testbench selects KLU (`.option klu`), which converges at every corner. The summing nodes and the CMFB output reach DC through 100 Mohm, which acts three decades or more below every crossover, and the operating point is checked against vcmo, vcmi and the output common mode. KLU must not be used in a .noise deck.
+The testbench selects KLU (`.option klu`). Each loop has 10 Gohm across each feedback capacitor beside the 100 Mohm from each summing node to vcmi, which closes the differential loop at DC with a loop gain near A/100. The CMFB output returns to its settled level, vbias plus the output common mode minus vcmo, through 10 Mohm. Through 100 Mohm, the leakage of the off refresh switches at ff_hot (about 1 nA) moved the output common mode by 63 mV. KLU's .nodeset cannot reach nodes that have no matrix entry, so the bench sets none. The operating point now converges by dynamic gmin stepping at tt, ss_cold and ff_hot, with no transient fallback in the logs.
+
+The bench prints each loop's output common mode (cm_LOOP_mv, from vcmo) and tail current (tail_LOOP_ua). It withholds stability.pm_diff_deg, stability.pm_cm_deg and stability.gain_min_db, so that both rows fail, when any loop's output common mode is more than 25 mV from vcmo, its summing nodes more than 15 mV from vcmi, its outputs more than 10 mV apart, or its tail current outside 7.5 to 9 uA. KLU must not be used in a .noise deck.
