@@ -6,9 +6,8 @@ Hunvox amplifier loop stability
 .param adv=0 adi=0 acv=0 aci=0
 .param unit_area=1.5025e-3
 
-* The nine loops share their bias and their DC paths run through 100 Mohm, and
-* the default solver fails every operating-point step on them. KLU converges.
-.option klu
+* The default solver finds the operating point by gmin stepping. KLU failed
+* every stepping method here once the OTA carried its 13 pF loads.
 
 * ----------------------------------------------------------------------------
 * One amplifier frozen in its integrating phase
@@ -133,7 +132,7 @@ foreach k $loops
     echo "operating point of loop $k is off: cm $&cm_mv mV, summing node $&sum_mv mV, diff $&diff_mv mV"
     let op_errors = op_errors + 1
   end
-  if tail_ua < 7.5 or tail_ua > 9
+  if tail_ua < 7.5 or tail_ua > 10.5
     echo "tail current of loop $k is off: $&tail_ua uA"
     let op_errors = op_errors + 1
   end

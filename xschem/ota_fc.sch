@@ -20,15 +20,15 @@ C {iopin.sym} -300 60 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 100 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M0
 l=4.16u
-w=48u
-ng=12
+w=56u
+ng=14
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
-ad=9.12p
-as=10.32p
-pd=52.56u
-ps=61.16u
+ad=10.64p
+as=11.84p
+pd=61.32u
+ps=69.92u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 N 20 -30 20 -50 {lab=vdd}
 C {lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -38,7 +38,7 @@ N -20 0 -50 0 {lab=vbp}
 C {lab_pin.sym} -50 0 0 1 {name=l3 sig_type=std_logic lab=vbp}
 N 20 0 50 0 {lab=vdd}
 C {lab_pin.sym} 50 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {48u/4.16u ng=12, 7.9 uA tail, L trims out the higher Vds of M0} 60 -60 0 0 0.2 0.2 {}
+T {56u/4.16u ng=14, 9.2 uA tail, L trims out the higher Vds of M0} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M1
 l=1u
 w=64u
@@ -291,39 +291,61 @@ C {lab_pin.sym} -50 520 0 1 {name=l51 sig_type=std_logic lab=cmfb}
 N 20 520 50 520 {lab=vss}
 C {lab_pin.sym} 50 520 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {12u/16u ng=6, matched to M11} 60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 520 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 520 0 0 {name=C7
+model=cap_cmim
+w=93u
+l=93u
+m=1
+spiceprefix=X}
 N 360 490 360 470 {lab=outp}
 C {lab_pin.sym} 360 470 0 0 {name=l53 sig_type=std_logic lab=outp}
 N 360 550 360 570 {lab=vss}
 C {lab_pin.sym} 360 570 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {output wire} 390 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 520 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+T {13 pF MIM, limits the noise bandwidth to what settling at ss_cold needs} 390 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=C8
+model=cap_cmim
+w=93u
+l=93u
+m=1
+spiceprefix=X}
 N 720 490 720 470 {lab=outn}
 C {lab_pin.sym} 720 470 0 0 {name=l55 sig_type=std_logic lab=outn}
 N 720 550 720 570 {lab=vss}
 C {lab_pin.sym} 720 570 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {output wire} 750 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 520 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-N 1080 490 1080 470 {lab=foldp}
-C {lab_pin.sym} 1080 470 0 0 {name=l57 sig_type=std_logic lab=foldp}
+T {13 pF MIM, matched to C7} 750 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 520 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+N 1080 490 1080 470 {lab=outp}
+C {lab_pin.sym} 1080 470 0 0 {name=l57 sig_type=std_logic lab=outp}
 N 1080 550 1080 570 {lab=vss}
 C {lab_pin.sym} 1080 570 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {folding node wire} 1110 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 520 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-N 1440 490 1440 470 {lab=foldn}
-C {lab_pin.sym} 1440 470 0 0 {name=l59 sig_type=std_logic lab=foldn}
+T {output wire} 1110 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 520 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+N 1440 490 1440 470 {lab=outn}
+C {lab_pin.sym} 1440 470 0 0 {name=l59 sig_type=std_logic lab=outn}
 N 1440 550 1440 570 {lab=vss}
 C {lab_pin.sym} 1440 570 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {folding node wire} 1470 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 520 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-N 1800 490 1800 470 {lab=inp}
-C {lab_pin.sym} 1800 470 0 0 {name=l61 sig_type=std_logic lab=inp}
+T {output wire} 1470 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 520 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+N 1800 490 1800 470 {lab=foldp}
+C {lab_pin.sym} 1800 470 0 0 {name=l61 sig_type=std_logic lab=foldp}
 N 1800 550 1800 570 {lab=vss}
 C {lab_pin.sym} 1800 570 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {input wire} 1830 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-N 0 750 0 730 {lab=inn}
-C {lab_pin.sym} 0 730 0 0 {name=l63 sig_type=std_logic lab=inn}
+T {folding node wire} 1830 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+N 0 750 0 730 {lab=foldn}
+C {lab_pin.sym} 0 730 0 0 {name=l63 sig_type=std_logic lab=foldn}
 N 0 810 0 830 {lab=vss}
 C {lab_pin.sym} 0 830 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {input wire} 30 720 0 0 0.2 0.2 {}
+T {folding node wire} 30 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 360 780 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+N 360 750 360 730 {lab=inp}
+C {lab_pin.sym} 360 730 0 0 {name=l65 sig_type=std_logic lab=inp}
+N 360 810 360 830 {lab=vss}
+C {lab_pin.sym} 360 830 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {input wire} 390 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 780 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+N 720 750 720 730 {lab=inn}
+C {lab_pin.sym} 720 730 0 0 {name=l67 sig_type=std_logic lab=inn}
+N 720 810 720 830 {lab=vss}
+C {lab_pin.sym} 720 830 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {input wire} 750 720 0 0 0.2 0.2 {}

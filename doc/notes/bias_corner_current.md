@@ -12,12 +12,12 @@ vbnc comes from a longer diode (1u/16u) and vbpc from a longer triode device (1u
 
 ## 3. Result
 
-The following table gives the operating point of one OTA with its bias, from a DC run of ota_fc and bias_gen with the CMFB held at its settled level (build/netlist netlists, the kit's corner libraries, plain ngspice). The tail current is the stability bench's tail_*_ua at the same corners.
+The following table gives the operating point of one OTA with its bias, from a DC run of ota_fc and bias_gen with the CMFB held at its settled level (build/netlist netlists, the kit's corner libraries, plain ngspice). The stability bench prints the tail current of each of its loops (tail_LOOP_ua), which agrees within 1%.
 
-| Corner | Tail (uA) | Source (uA) | Source margin (mV) | Sink margin (mV) | Supply of OTA and bias (uA) |
-|---|---|---|---|---|---|
-| tt | 7.85 | 4.00 | 62 | 77 | 26.7 |
-| ss_cold | 7.74 | 3.95 | 59 | 61 | 25.0 |
-| ff_hot | 7.72 | 3.93 | 62 | 94 | 28.7 |
+| Corner | Tail (uA) | Source (uA) | Source margin (mV) | Sink margin (mV) |
+|---|---|---|---|---|
+| tt | 9.16 | 4.00 | 62 | 77 |
+| ss_cold | 9.03 | 3.95 | 59 | 62 |
+| ff_hot | 9.00 | 3.93 | 62 | 94 |
 
-The margin is Vds minus the model's Vdsat. Both slew currents stay above 3.75 uA per side at every corner. The OTA takes about 16 uA at tt (80 uA for five), 1 uA over its budget of 15 uA, because the current is now set for ss_cold.
+The margin is Vds minus the model's Vdsat. Both slew currents (half the tail and the source current) stay above 3.75 uA per side at every corner. The OTA takes 17.2 uA at tt, 2.2 uA over its budget of 15 uA, because its tail carries 9.2 uA for the noise (see the note on the sampled noise estimate). The startup bench's five OTAs with their bias and clock drivers draw 96.5 uA at tt (`signoff sim signoff/hunvox.toml startup --corner tt`), about 116 uW, so the whole circuit is estimated near 117 uW against the 120 uW budget. The crossings of the ranges are in their own note.

@@ -2,18 +2,18 @@
 
 ## 1. Result
 
-The DC gain of ota_fc misses 70 dB at every corner. It is 65 to 66 dB at the centre of the swing and falls at the edges, where the cascodes leave saturation. The figures come from bench/ota_gain.sp (open loop, CMFB held at its settled level, 7.9 pF on each output), run by `signoff sim signoff/hunvox.toml ota_gain --corner CORNER`. The stability bench prints the same least gain as stability.gain_min_db.
+The DC gain of ota_fc misses 70 dB at every corner. It is 66.3 to 66.9 dB at the centre of the swing and falls at the edges, where the cascodes leave saturation. The figures come from bench/ota_gain.sp (open loop, CMFB held at its settled level), run by `signoff sim signoff/hunvox.toml ota_gain --corner CORNER`. The stability bench prints the same least gain as stability.gain_min_db.
 
 The following table gives the incremental differential gain in dB against the differential output, which swings vcmo +-0.3 V on each side at +-0.6 V. The curve is symmetric within 0.01 dB, so one half is shown.
 
 | Output (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 66.11 | 66.39 | 65.64 |
-| 0.2 | 66.01 | 66.28 | 65.52 |
-| 0.3 | 65.88 | 66.14 | 65.33 |
-| 0.4 | 65.15 | 64.34 | 64.84 |
-| 0.5 | 57.76 | 53.18 | 62.30 |
-| 0.6 | 47.95 | 43.36 | 53.77 |
+| 0 | 66.67 | 66.89 | 66.30 |
+| 0.2 | 66.55 | 66.77 | 66.14 |
+| 0.3 | 66.40 | 66.61 | 65.84 |
+| 0.4 | 65.97 | 65.81 | 64.70 |
+| 0.5 | 61.28 | 56.36 | 60.53 |
+| 0.6 | 50.43 | 44.96 | 53.09 |
 
 ## 2. Cause
 
@@ -28,6 +28,7 @@ The following table lists the attempts at 70 dB, each a DC run of ota_fc with th
 | First circuit: sinks 12u/8u, cascodes 18u/3u | 61.9, 61.9 |
 | Sinks 12u/16u with their bias copy, cascodes 24u/5u | 65.8, 66.1 |
 | Sinks 12u/24u, cascodes 30u/5u | 66.7, 66.9, with the sinks' margin down to 37 mV at ss_cold |
-| Sinks 12u/16u, cascodes 24u/5u, sources 24u/4u (kept) | 66.1, 66.4 |
+| Sinks 12u/16u, cascodes 24u/5u, sources 24u/4u | 66.1, 66.4 |
+| The same with a 9.2 uA tail (kept) | 66.7, 66.9 |
 
 Sinks of 16 um were kept, because 24 um gave 1 dB for the sink margin. A gain of 70 dB needs a gain-boosted NMOS cascode or a second stage, which costs current and a compensation capacitor. Until then the f0 and Q error of each biquad is to be taken up by capacitor-ratio predistortion sized from the table above.
