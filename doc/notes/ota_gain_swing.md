@@ -15,6 +15,8 @@ The following table gives the incremental differential gain in dB against the di
 | 0.5 | 61.28 | 56.36 | 60.53 |
 | 0.6 | 50.43 | 44.96 | 53.09 |
 
+The integrator gain error falls as 1/A, so the 61 dB of the first circuit, which moved each f0 by about -0.16% and lowered Q by about 3%, scales to about -0.09% and -1.6% at 66.3 dB, the least centre gain. Within +-0.2 V per side the gain stays at 64.7 dB or more, which scales to -0.11% and -2.0%, inside the bounds of 0.15% and 3%. Peaks that reach the swing edge see 45 to 53 dB there. This is a scaling of the first circuit's figures, not a run of the biquad.
+
 ## 2. Cause
 
 The NMOS side sets the output resistance. An sg13_lv_nmos cascode gives a gm/gds near 40 at 4 uA whatever its length (37 at 3 um, 41 at 5 um), against about 200 for the PMOS cascode, and the sinks carry the sum of the tail half and the source current. At +-0.3 V per side and 1.08 V, each device of the two stacks has about 0.12 V at the swing edge, so no sizing keeps both cascodes saturated there.
