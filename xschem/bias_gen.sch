@@ -166,7 +166,7 @@ N 1440 230 1440 210 {lab=rmid}
 C {lab_pin.sym} 1440 210 0 0 {name=l25 sig_type=std_logic lab=rmid}
 N 1440 290 1440 310 {lab=vss}
 C {lab_pin.sym} 1440 310 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {rhigh 0.5u/19u, its falling R offsets the slow rise of rppd} 1470 200 0 0 0.2 0.2 {}
+T {rhigh 0.5u/19u, its negative TC follows the fall of the Vgs of M1} 1470 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=M3
 l=4u
 w=8u
