@@ -38,7 +38,7 @@ N -20 0 -50 0 {lab=vbp}
 C {lab_pin.sym} -50 0 0 1 {name=l3 sig_type=std_logic lab=vbp}
 N 20 0 50 0 {lab=vdd}
 C {lab_pin.sym} 50 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {56u/4.16u ng=14, 9.2 uA tail, L trims out the higher Vds of M0} 60 -60 0 0 0.2 0.2 {}
+T {56u/4.16u ng=14, 9.3 uA tail, L trims out the higher Vds of M0} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M1
 l=1u
 w=64u

@@ -6,7 +6,7 @@ The beta multiplier of the first bias gave OTA tail currents of 5.07, 7.53 and 1
 
 ## 2. Fix
 
-The core is now a threshold-referenced loop. The Vgs of M1 (2u/4u) across a resistor sets the current, a follower (M2) drives the resistor, and the PMOS diode M3 that carries the resistor current is vbp. The Vgs of sg13_lv_nmos rises by 17% from tt to ss_cold and falls by 19% to ff_hot, which cancels most of the spread of a resistor of 74% rppd (eight 0.5u/43.4u units) and 26% rhigh (0.5u/19u), whose negative temperature coefficient takes up the rest. A weak pull-up (M5) turns on M7, which pulls vbp down until M6 sees the loop running.
+The beta multiplier now runs in weak inversion (M1 8u/2u, M2 32u/2u, K = 4) and its unit diode M1 stands on a second diode, M8 (2u/4u). The resistor (eight rppd units of 0.5u/67.75u) then carries the Vgs of M8 plus the PTAT difference of M1 and M2. The Vgs of M8 falls with temperature and rises at the slow corner, the PTAT term does the opposite, and rppd has almost no temperature coefficient, so the current holds within 0.5% over the three sign-off corners. The stacked diode also lifts ncore to 0.6 V or more, so M6 holds the start node low once the loop runs. vbp is the PMOS diode M3 of the core.
 
 vbnc comes from a longer diode (1u/16u) and vbpc from a longer triode device (1u/2.5u), so the sinks and sources sit further from the edge of saturation. vbn is mirrored from a copy of the sink and cascode at a third of their size, and vbpc's current now comes from that copy.
 
@@ -14,10 +14,21 @@ vbnc comes from a longer diode (1u/16u) and vbpc from a longer triode device (1u
 
 The following table gives the operating point of one OTA with its bias, from a DC run of ota_fc and bias_gen with the CMFB held at its settled level (build/netlist netlists, the kit's corner libraries, plain ngspice). The stability bench prints the tail current of each of its loops (tail_LOOP_ua), which agrees within 1%.
 
-| Corner | Tail (uA) | Source (uA) | Source margin (mV) | Sink margin (mV) |
-|---|---|---|---|---|
-| tt | 9.16 | 4.00 | 62 | 77 |
-| ss_cold | 9.03 | 3.95 | 59 | 62 |
-| ff_hot | 9.00 | 3.93 | 62 | 94 |
+| Corner | Tail (uA) | Source (uA) | Source margin (mV) | Sink margin (mV) | OTA and bias supply (uA) |
+|---|---|---|---|---|---|
+| tt | 9.30 | 4.06 | 63 | 78 | 28.3 |
+| ss_cold | 9.29 | 4.06 | 60 | 63 | 27.0 |
+| ff_hot | 9.25 | 4.04 | 63 | 96 | 30.6 |
 
-The margin is Vds minus the model's Vdsat. Both slew currents (half the tail and the source current) stay above 3.75 uA per side at every corner. The OTA takes 17.2 uA at tt, 2.2 uA over its budget of 15 uA, because its tail carries 9.2 uA for the noise (see the note on the sampled noise estimate). The startup bench's five OTAs with their bias and clock drivers draw 96.5 uA at tt (`signoff sim signoff/hunvox.toml startup --corner tt`), about 116 uW, so the whole circuit is estimated near 117 uW against the 120 uW budget. The crossings of the ranges are in their own note.
+The margin is Vds minus the model's Vdsat. Both slew currents (half the tail and the source current) stay above 3.75 uA per side at every corner. The OTA takes 17.4 uA at tt, 2.4 uA over its budget of 15 uA, because its tail carries 9.3 uA for the noise (see the note on the sampled noise estimate), and the bias takes 10.9 uA. The crossings of the ranges are in their own note.
+
+## 4. Attempts
+
+The following table lists the bias cores tried, with the tail current from the same DC run.
+
+| Core | Tail at ss_cold, tt, ff_hot (uA) | Outcome |
+|---|---|---|
+| First circuit: beta multiplier in moderate inversion, rppd | 5.07, 7.53, 11.16 | falls a third at ss_cold |
+| Vgs of one NMOS over 74% rppd and 26% rhigh | 9.03, 9.16, 9.00 | flat, but not a beta multiplier, and 6.1 uA where fast transistors meet slow passives, because rhigh spreads by 25% |
+| Beta multiplier in weak inversion over rsil (3.8 mm) | 5.74, 7.37, 9.39 | still PTAT. A first run read flat because the start-up device leaked into ncore: M6, gated by an ncore near 0.24 V, left the start node at 0.5 V |
+| Beta multiplier on a diode, rppd only (kept) | 9.29, 9.30, 9.25 | flat, 7.1 uA at the crossing |

@@ -9,4 +9,4 @@ The first cut of the bias left the OTA output common mode 30 to 60 mV away from 
 
 ## 2. Fix
 
-Every mirror family uses one finger width through ng: 4u for the PMOS sources, 2u for the NMOS sinks and cascodes. vbp is the PMOS diode of the beta multiplier itself. vbn is made by a PMOS mirror into a copy of the OTA sink under a copy of its cascode (a low-voltage cascode input), so the copy sees the drain voltage of the sink. The output common mode now sits within 11 mV of vcmo at every corner.
+Every mirror family uses one finger width through ng: 4u for the PMOS sources, 2u for the NMOS sinks and cascodes. vbp is the PMOS diode of the bias core itself. vbn is made by a PMOS mirror into a copy of the OTA sink under a copy of its cascode (a low-voltage cascode input), so the copy sees the drain voltage of the sink. The output common mode now sits within 11 mV of vcmo at every corner.
