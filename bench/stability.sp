@@ -210,16 +210,31 @@ end
 
 set pm_cm_min = "$&pm_cm_deg"
 
-* gain over the swing, vcmo +-0.3 V on each side
-dc Vgd -2m 2m 2u
-let vo = v(goutp) - v(goutn)
-let gain = abs(deriv(vo) / deriv(v(gdiff)))
-let inside = abs(vo) le 0.6
-let reach = vecmax(vo) ge 0.6 and vecmin(vo) le -0.6
-let gain_db_all = db(gain * inside + 1e9 * (1 - inside))
-let gain_min_db = vecmin(gain_db_all)
-meas dc gain_mid_db find gain_db_all when vo=0 cross=1
-echo "gain_mid_db = $&gain_mid_db"
+* gain over the swing, vcmo +-0.3 V on each side. Each half of the curve is
+* swept out from zero, because a sweep that starts with the outputs at a rail
+* needs ngspice's transient fallback for its first point.
+set gain_half = ( )
+set reach_half = ( )
+foreach side 1 2
+  if $side = 1
+    dc Vgd 0 2m 2u
+  else
+    dc Vgd 0 -2m -2u
+  end
+  let vo = v(goutp) - v(goutn)
+  let gain = abs(deriv(vo) / deriv(v(gdiff)))
+  let inside = abs(vo) le 0.6
+  let reach = vecmax(abs(vo)) ge 0.6
+  let gain_db_all = db(gain * inside + 1e9 * (1 - inside))
+  let gain_half_db = vecmin(gain_db_all)
+  set gain_half = ( $gain_half "$&gain_half_db" )
+  set reach_half = ( $reach_half "$&reach" )
+end
+let gain_min_db = $gain_half[1]
+if $gain_half[2] < gain_min_db
+  let gain_min_db = $gain_half[2]
+end
+let reach = $reach_half[1] * $reach_half[2]
 
 * A run whose operating point is off, or whose swing was not reached, prints
 * no figure, so its rows fail.
