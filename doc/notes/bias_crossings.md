@@ -24,4 +24,4 @@ The current is about the Vgs of M8 over an rppd resistor. The sign-off corners p
 
 ## 3. Open
 
-At fast transistors with slow passives the slew current falls to 3.0 to 3.1 uA per side against 3.75 uA, and at low supply the source margin to 46 mV against 50 mV. The slow-transistor, fast-passive case costs about 12 uA more in five OTAs. Every on-chip current reference divides a voltage by an on-chip resistor, so holding both crossings takes either a trim or more current at tt.
+At fast transistors with slow passives the slew current falls to 3.0 to 3.1 uA per side against 3.75 uA, and at low supply the source margin to 46 mV against 50 mV. There the settling bench (bench/ota_settle.sp in plain ngspice) gives 5.62 us at 1.32 V and 5.77 us at 1.08 V against the 4 us budget, while the noise share stays at 0.49. Start-up after a 1 us ramp (bench/startup.sp in plain ngspice) takes 27.4 us at fast transistors with slow passives (1.08 V, 85 C), 48.7 us at slow transistors with fast passives (1.08 V, -20 C) and 25.8 us at ss with slow passives (1.08 V, 85 C). The slow-transistor, fast-passive case costs about 12 uA more in five OTAs. Every on-chip current reference divides a voltage by an on-chip resistor, so holding both crossings takes either a trim or more current at tt.
