@@ -116,10 +116,13 @@ Xgln  goutn 0 cap_cmim w=90u l=90u
 set num_threads=1
 set loops = ( a1 a23 b1 b23 c1 c23 d1 d23 e )
 
-* operating point, checked against the levels the loops settle to
+* operating point, checked against the levels the loops settle to. The
+* margins are Vds over the model's Vdsat for the PMOS sources and the sinks.
 op
 let op_errors = 0
 let tail_min_ua = 1e9
+let source_margin_mv = 1e9
+let sink_margin_mv = 1e9
 let tail_max_ua = 0
 foreach k $loops
   let cm_mv = ((v(x{$k}.outp) + v(x{$k}.outn)) / 2 - v(vcmo)) * 1000
@@ -136,6 +139,28 @@ foreach k $loops
     echo "tail current of loop $k is off: $&tail_ua uA"
     let op_errors = op_errors + 1
   end
+  let source_mv = 1e9
+  foreach m xm3 xm4
+    let margin = (abs(@n.x{$k}.xamp.{$m}.nsg13_lv_pmos[vds]) - abs(@n.x{$k}.xamp.{$m}.nsg13_lv_pmos[vdss])) * 1000
+    if margin < source_mv
+      let source_mv = margin
+    end
+  end
+  let sink_mv = 1e9
+  foreach m xm9 xm10 xm11 xm12
+    let margin = (abs(@n.x{$k}.xamp.{$m}.nsg13_lv_nmos[vds]) - abs(@n.x{$k}.xamp.{$m}.nsg13_lv_nmos[vdss])) * 1000
+    if margin < sink_mv
+      let sink_mv = margin
+    end
+  end
+  echo "source_margin_{$k}_mv = $&source_mv"
+  echo "sink_margin_{$k}_mv = $&sink_mv"
+  if source_mv < source_margin_mv
+    let source_margin_mv = source_mv
+  end
+  if sink_mv < sink_margin_mv
+    let sink_margin_mv = sink_mv
+  end
   if tail_ua < tail_min_ua
     let tail_min_ua = tail_ua
   end
@@ -147,6 +172,8 @@ echo "op_errors = $&op_errors"
 set op_bad = "$&op_errors"
 echo "tail_min_ua = $&tail_min_ua"
 echo "tail_max_ua = $&tail_max_ua"
+echo "source_margin_mv = $&source_margin_mv"
+echo "sink_margin_mv = $&sink_margin_mv"
 
 * differential, voltage then current injection
 alterparam adv=1
