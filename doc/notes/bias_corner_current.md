@@ -12,7 +12,7 @@ vbnc comes from a longer diode (1u/16u) and vbpc from a longer triode device (1u
 
 ## 3. Result
 
-The following table gives the operating point of one OTA with its bias, from a DC run of ota_fc and bias_gen with the CMFB held at its settled level (build/netlist netlists, the kit's corner libraries, plain ngspice). The stability bench prints the same figures for each of its nine loops (tail_LOOP_ua, source_margin_LOOP_mv, sink_margin_LOOP_mv) and their worst as stability.tail_min_ua, stability.source_margin_mv and stability.sink_margin_mv: 9.28, 9.28 and 9.20 uA, 62.4, 59.8 and 62.3 mV, and 72.8, 58.9 and 90.2 mV at tt, ss_cold and ff_hot, where the CMFB half of each sink carries its share of the load.
+The following table gives the operating point of one OTA with its bias, from a DC run of ota_fc and bias_gen with the CMFB held at its settled level (build/netlist netlists, the kit's corner libraries, plain ngspice). The stability bench prints the same figures for each of its nine loops (tail_LOOP_ua, source_margin_LOOP_mv, sink_margin_LOOP_mv) and their worst as stability.tail_min_ua, stability.source_margin_mv and stability.sink_margin_mv: 9.28, 9.28 and 9.20 uA, 62.4, 59.8 and 62.3 mV, and 72.8, 58.9 and 90.2 mV at tt, ss_cold and ff_hot.
 
 | Corner | Tail (uA) | Source (uA) | Source margin (mV) | Sink margin (mV) | OTA and bias supply (uA) |
 |---|---|---|---|---|---|
