@@ -20,7 +20,7 @@ The following table gives the operating point of one OTA with its bias, from a D
 | ss_cold | 9.29 | 4.06 | 60 | 63 | 27.0 |
 | ff_hot | 9.25 | 4.04 | 63 | 96 | 30.6 |
 
-The margin is Vds minus the model's Vdsat. Both slew currents (half the tail and the source current) stay above 3.75 uA per side at every corner. The OTA takes 17.4 uA at tt, 2.4 uA over its budget of 15 uA, because its tail carries 9.3 uA for the noise (see the note on the sampled noise estimate), and the bias takes 10.9 uA. The crossings of the ranges are in their own note.
+The margin is Vds minus the model's Vdsat. Both slew currents (half the tail and the source current) stay above 3.75 uA per side at every corner. The OTA takes 17.4 uA at tt, 2.4 uA over its budget of 15 uA, because its tail carries 9.3 uA for the noise (see the note on the sampled noise estimate), and the bias takes 10.9 uA. The whole circuit draws 118.4 uW at tt (`signoff sim signoff/hunvox.toml power --corner tt`), against the 120 uW budget and the 250 uW limit. The crossings of the ranges are in their own note.
 
 ## 4. Attempts
 
