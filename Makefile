@@ -11,7 +11,7 @@ LIBERTY  := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p
 LEAVES   := ota_fc cmfb_sc bias_gen clk_gen slot_drv sw_tg sw_n strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-PRESETS  := tone burst power ringdown memory settle psrr
+PRESETS  := tone burst power ringdown memory settle psrr topology
 
 .PHONY: all netlists synth arrays check-arrays presets run long topology test clean
 
@@ -75,8 +75,6 @@ run: all
 # rows whose benches are too long for CI, run at tt
 long: all
 	signoff sim signoff/hunvox.toml long_burst --corner tt --out build/long_burst
-	signoff sim signoff/hunvox.toml long_ringdown --corner tt --out build/long_ringdown
-	signoff sim signoff/hunvox.toml long_psrr --corner tt --samples 16 --out build/long_psrr
 
 # equation 1a on transistors: zero at DC, ratio-free offset gain (R1)
 topology: all

@@ -1,20 +1,30 @@
 * psrr: differential output change after a 50 mV supply step
 * ----------------------------------------------------------------------------
-* psrr.sp    Supply rejection of biquad 1
+* psrr.sp    Supply rejection of biquad 1 from paired runs
 * ----------------------------------------------------------------------------
 
-.include biquad1.inc
+.include block.inc
 .include ../build/preset/psrr.ic
 
-* every slot from zero, no input, the supply steps up after two frames
-.param tone_volts=0 step_at={8.5*period} step_volts=0.05
+* Every slot starts from zero with no input. The supply steps at the start of
+* period 1, and periods 1 to 20 are compared with a run without the step, so
+* offsets still settling from the start cancel.
+.param periods=21.5 step_at={1.5*period} step_volts=0.05
 
-.save v(b1p) v(b1n)
-.tran 0.1u {29.5*period}
+.save v(b1p) v(b1n) v(vdd)
+.tran 0.5u {periods*period}
 
+* ngspice -b runs the netlist's analysis again after the control section,
+* so the section ends with quit.
 .control
 run
 let out = v(b1p) - v(b1n)
-wrdata psrr.txt out
+wrdata psrr_step.txt out vdd
+alterparam step_volts=0
+reset
+run
+let out = v(b1p) - v(b1n)
+wrdata psrr_flat.txt out vdd
+quit 0
 .endc
 .end

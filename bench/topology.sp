@@ -4,8 +4,8 @@
 * ----------------------------------------------------------------------------
 
 * This copy of the biquad core puts a source in series with the positive
-* input of each OTA. It comes before frontend.inc, so ngspice keeps it and
-* ignores the product's own definition.
+* input of each OTA. It comes before block.inc, so ngspice keeps it and
+* ignores the product's own definition (with a warning).
 .subckt biquad_core dsp dsn dop don bsp bsn bop bon vcmo vcmi vbp vbpc vbnc vbn
 + rs rsb p1 p1b p2 p2b vdd vss
 Vdos dsp dsp_ota PWL(0 0 {seg*period + 0.5*period} 0 {seg*period + 0.5*period + 10n} {offset}
@@ -32,18 +32,22 @@ XWbop bop vss cparasitic C=80f
 XWbon bon vss cparasitic C=80f
 .ends
 
-.include biquad1.inc
-.include ../build/preset/psrr.ic
+.include block.inc
+.include ../build/preset/topology.ic
 
 * four segments of seg periods: none, D-OTA offset, B-OTA offset, input step
-.param seg=24 offset=5m tone_volts=0 dc_volts=0.2 dc_at={3*seg*period + 0.5*period}
+.param seg=24 offset=1m dc_volts=0.2 dc_at={3*seg*period + 0.5*period}
 
 .save v(b1p) v(b1n)
-.tran 0.1u {4*seg*period + 0.5*period}
+.tran 0.5u {4*seg*period + 0.5*period}
 
+* ngspice -b runs the netlist's analysis again after the control section,
+* so the section ends with quit.
 .control
 run
+rusage all
 let out = v(b1p) - v(b1n)
 wrdata topology.txt out
+quit 0
 .endc
 .end

@@ -25,10 +25,11 @@ namespace eval stimulus {
         memory   {{0 0 0 0} {level level level level} {0 0 0 0} {0 0 0 0}}
         settle   {{0 0 0 0} {level level level level} {-level -level -level -level} {0 0 0 0}}
         psrr     {{0 0 0 0} {0 0 0 0} {0 0 0 0} {0 0 0 0}}
+        topology {{0 0 0 0} {0 0 0 0} {0 0 0 0} {0 0 0 0}}
     }
 
-    # benches of biquad 1 alone (bench/biquad1.inc)
-    variable first_only {ringdown psrr}
+    # benches of biquad 1 alone, whose phases come from bench sources
+    variable first_only {ringdown psrr topology}
 }
 
 proc stimulus::period_s {} {
@@ -209,8 +210,9 @@ if {[info exists argv0] && [file tail $argv0] eq "stimulus.tcl"} {
         set lines [stimulus::ic_lines xdut $states]
         if {$name in $stimulus::first_only} {
             set lines [lsearch -all -inline -not -regexp $lines {xbq2|xdut\.q\)}]
+        } else {
+            lappend lines {*}[stimulus::sequencer_ic $netlist xdut.xtime.xseq [stimulus::sequencer_wanted]]
         }
-        lappend lines {*}[stimulus::sequencer_ic $netlist xdut.xtime.xseq [stimulus::sequencer_wanted]]
         stimulus::write_ic $output $lines
     } message]} {
         puts stderr "stimulus: $message"

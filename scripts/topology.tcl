@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# topology.tcl    Zero at DC and ratio-free offset gain of biquad 1
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] reference.tcl]
+source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] ringdown.tcl]
+
+namespace eval topology {
+    variable start_s  [expr {0.5/$reference::master_hz}]
+    variable before_s 0.5e-6
+
+    # Shares of the offset or of the low-pass level that each check allows
+    variable offset_share 0.2
+    variable spread_share 0.1
+    variable step_share   0.1
+}
+
+# Settling level of each of a slot's four segments: none, an offset on the
+# D integrator's OTA, one on the B integrator's OTA, and a DC input step
+proc topology::levels {data slot segment} {
+    variable start_s
+    variable before_s
+    set period [expr {1.0/$reference::master_hz}]
+    set count [expr {$segment/$reference::slots}]
+    set levels {}
+    foreach part {0 1 2 3} {
+        set samples [wave::slot_samples [dict get $data time] [dict get $data out] \
+            $start_s $period $slot [expr {$part*$count}] $count $before_s]
+        lappend levels [ringdown::level $samples]
+    }
+    return $levels
+}
+
+# Low-pass level J1/A1 times the step, where equation 1a's bandpass output
+# would sit if J, A and F loaded the other OTA
+proc topology::lowpass {slot step} {
+    set c [reference::coefficients [lindex $reference::channels $slot]]
+    expr {[dict get $c J1]/[dict get $c A1]*$step}
+}
+
+# Equation 1a puts minus the D OTA's input offset on every slot's output,
+# nothing of the B OTA's, and nothing of a DC input step. levels: one list
+# of four per slot. Returns {lines failures}.
+proc topology::judge {levels offset step} {
+    variable offset_share
+    variable spread_share
+    variable step_share
+    set lines {}
+    set failures 0
+    set d_shifts {}
+    foreach slot {0 1 2 3} four $levels {
+        if {[llength $four] != 4} {
+            error "slot $slot has [llength $four] levels, not 4"
+        }
+        lassign $four base d_ota b_ota stepped
+        set shift_d [expr {$d_ota - $base}]
+        set shift_b [expr {$b_ota - $base}]
+        set shift_step [expr {$stepped - $base}]
+        lappend d_shifts $shift_d
+        lappend lines [format "slot%d_d_ota_shift_mv = %.4f" $slot [expr {1e3*$shift_d}]]
+        lappend lines [format "slot%d_b_ota_shift_mv = %.4f" $slot [expr {1e3*$shift_b}]]
+        lappend lines [format "slot%d_step_shift_mv = %.4f" $slot [expr {1e3*$shift_step}]]
+        if {abs($shift_d + $offset) > $offset_share*abs($offset)} {incr failures}
+        if {abs($shift_b) > $offset_share*abs($offset)} {incr failures}
+
+        # the zero-input slot takes no input
+        if {$slot < 3} {
+            set low [lowpass $slot $step]
+            lappend lines [format "slot%d_lowpass_mv = %.4f" $slot [expr {1e3*$low}]]
+            if {abs($shift_step) > $step_share*abs($low)} {incr failures}
+        } elseif {abs($shift_step) > $offset_share*abs($offset)} {
+            incr failures
+        }
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$d_shifts] - [tcl::mathfunc::min {*}$d_shifts]}]
+    lappend lines [format "d_ota_spread_mv = %.4f" [expr {1e3*$spread}]]
+    if {$spread > $spread_share*abs($offset)} {incr failures}
+    lappend lines "topology_failures = $failures"
+    list $lines $failures
+}
+
+# ----------------------------------------------------------------------------
+# Bench use
+# ----------------------------------------------------------------------------
+
+# topology.tcl FILE SEGMENT OFFSET STEP: segments of SEGMENT master periods
+proc topology::main {arguments} {
+    if {[llength $arguments] != 4} {
+        error "usage: topology.tcl FILE SEGMENT OFFSET STEP"
+    }
+    lassign $arguments path segment offset step
+    foreach value [list $segment $offset $step] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "'$value' is no positive number"
+        }
+    }
+    if {$segment % $reference::slots != 0} {
+        error "a segment of $segment periods holds unequal slot counts"
+    }
+    set data [wave::read $path {out}]
+    set levels {}
+    foreach slot {0 1 2 3} {
+        lappend levels [levels $data $slot $segment]
+    }
+    lassign [judge $levels $offset $step] lines failures
+    puts [join $lines \n]
+    return $failures
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "topology.tcl"} {
+    if {[catch {topology::main $argv} failures]} {
+        puts stderr "topology: $failures"
+        exit 1
+    }
+    exit [expr {$failures > 0}]
+}
