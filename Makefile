@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 PRESETS  := tone burst power ringdown memory settle psrr topology
 
-.PHONY: all netlists synth arrays check-arrays presets run long topology test clean
+.PHONY: all netlists synth arrays check-arrays presets run long topology cpu test clean
 
 all: netlists synth presets
 
@@ -78,8 +78,16 @@ long: all
 
 # equation 1a on transistors: zero at DC, ratio-free offset gain (R1)
 topology: all
+	@mkdir -p build
 	signoff sim signoff/hunvox.toml topology --corner tt --out build/topology | tee build/topology.log
 	grep -Eq 'topology_failures=0([^0-9.]|$$)' build/topology.log
+
+# CPU seconds, Newton iterations and time points per master period at tt
+cpu: all
+	signoff sim signoff/hunvox.toml cpu_block --corner tt --out build/cpu/block
+	tclsh scripts/cpu.tcl build/cpu/block/spec/cpu_block/tt
+	signoff sim signoff/hunvox.toml cpu_whole --corner tt --out build/cpu/whole
+	tclsh scripts/cpu.tcl build/cpu/whole/spec/cpu_whole/tt
 
 test: all check-arrays
 	tclsh scripts/tests/all.tcl

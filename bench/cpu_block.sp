@@ -7,7 +7,7 @@
 .include ../build/preset/ringdown.ic
 
 * the ring-down's start, so that the OTAs move as in a row bench
-.param periods=8
+.param periods=8 level=0.5
 
 .save v(b1p) v(b1n)
 .tran 0.5u {periods*period}

@@ -6,8 +6,8 @@
 .include block.inc
 .include ../build/preset/ringdown.ic
 
-* ota b of channel 12 preset at 0.3 V, no input, 100 master periods
-.param periods=100
+* channel 12 released from its full-scale state, no input, 100 master periods
+.param periods=100 level=0.5
 
 .save v(b1p) v(b1n)
 .tran 0.5u {periods*period}
