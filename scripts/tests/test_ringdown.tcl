@@ -81,4 +81,56 @@ test garbled-file {a waveform file with a broken line fails} -setup {
     removeFile garbled.txt
 } -returnCodes error -match glob -result {*no number*}
 
+# A waveform whose sample in every period is the ring of that period's slot,
+# held for the whole period: slot 1 at hz, the others at 700 Hz
+proc ring_file {name hz} {
+    set period [expr {1.0/$reference::master_hz}]
+    set start [expr {0.5*$period}]
+    set fs [reference::sample_hz]
+    set lines {}
+    for {set n 0} {$n < 104} {incr n} {
+        set slot [expr {$n % 4}]
+        set m [expr {$n/4}]
+        set f [expr {$slot == 1 ? $hz : 700.0}]
+        set r 0.97
+        set theta [expr {sqrt((2*$reference::pi*$f/$fs)**2 - log($r)**2)}]
+        set value [expr {0.3*$r**$m*cos($theta*$m)}]
+        foreach fraction {0.0 0.999} {
+            lappend lines [format "%.9e %.9e" [expr {$start + ($n + $fraction)*$period}] $value]
+        }
+    }
+    makeFile [join $lines \n] $name
+}
+
+test main-known {a ring 1% above the design pole in slot 1 reads 1%} -setup {
+    set path [ring_file ring.txt [expr {1.01*1317.4}]]
+} -body {
+    set printed [exec tclsh [file join [file dirname [info script]] .. ringdown.tcl] $path [expr {0.5/$reference::master_hz}] 1 25 1317.4]
+    regexp {f0_error_pct = (\S+)} $printed -> pct
+    format %.2f $pct
+} -cleanup {
+    removeFile ring.txt
+} -result 1.00
+
+test main-slot {the other slots' rings are not read as slot 1's} -setup {
+    set path [ring_file ring.txt 1317.4]
+} -body {
+    set printed [exec tclsh [file join [file dirname [info script]] .. ringdown.tcl] $path [expr {0.5/$reference::master_hz}] 1 25 1317.4]
+    regexp {f0_hz = (\S+)} $printed -> hz
+    expr {abs($hz - 1317.4) < 0.05}
+} -cleanup {
+    removeFile ring.txt
+} -result 1
+
+test pole-not-ringing {a heavily damped ring gives its pole, above its ringing frequency} -body {
+    set fs [reference::sample_hz]
+    set theta [expr {2*$reference::pi*1300.0/$fs}]
+    set samples {}
+    for {set n 0} {$n < 25} {incr n} {
+        lappend samples [expr {0.8**$n*cos($theta*$n)}]
+    }
+    set f0 [dict get [ringdown::fit $samples $fs] f0_hz]
+    format %.1f $f0
+} -result 1351.6
+
 cleanupTests
