@@ -12,8 +12,8 @@
 * The whole-circuit decks' settings with a looser charge tolerance and
 * relative tolerance, and benches here take a 0.5 us output step (maximum
 * step). Against those decks' settings and a 0.1 us step, these moved the
-* sampled outputs by 0.006 mV at tt and 0.001 mV at ss_cold over 8 periods
-* and cut the Newton iterations to a third. KLU needs the shunt, without
+* sampled outputs by 0.006, 0.001 and 0.009 mV at tt, ss_cold and ff_hot over
+* 8 periods and cut the Newton iterations to a third. KLU needs the shunt, without
 * which it stops at once with 'out of memory'.
 .options klu method=gear maxord=2 itl4=100 rshunt=1e12 chgtol=1e-12 reltol=5e-4
 
