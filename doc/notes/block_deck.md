@@ -30,12 +30,17 @@ The last setting was also run at ss_cold (5,663 iterations, 26.7 s, 0.001 mV aga
 
 ## 3. Cost
 
-The benches on the block deck cost the following at tt (ngspice's rusage, cores shared as above).
+The benches on the block deck cost the following (ngspice's rusage, with four to six other ngspice runs sharing the eight cores, load average 4 to 6). The CPU time of one Newton iteration rose from 4.3 ms to 6.4 ms as the load grew, while the iterations per period stayed near 735, so the iterations are the figure to compare. On an idle core the first circuit's biquad 1 deck took 1.7 ms per iteration (architecture section 5, 4.6 s and 2,759 iterations a period), which would put these benches near 1.3 s a period. That is an estimate, because no idle core was available for this work.
 
-| Bench | Master periods | Iterations per period | CPU s per period |
-|---|---|---|---|
-| ringdown | 100 | 735 | 3.49 |
-| topology | 96.5 | 734 | 3.56 |
+| Bench | Corner | Master periods | Iterations per period | Accepted points per period | CPU s per period |
+|---|---|---|---|---|---|
+| cpu_block (8 periods) | tt | 8 | 729 | 247 | 3.13 |
+| ringdown | tt | 100 | 735 | 252 | 4.29 |
+| ringdown | ss_cold | 100 | 706 | 242 | 4.55 |
+| ringdown | ff_hot | 100 | 741 | 255 | 4.63 |
+| topology | tt | 96.5 | 734 | 250 | 3.56 |
+
+About 70% of the accepted points are steps below 5 ns at the 11 phase events of a period, and about 45 are the 0.5 us largest step. A trtol of 20 saved 3% of the iterations and was not taken.
 
 ## 4. A trap of ngspice
 
