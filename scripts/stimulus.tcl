@@ -214,6 +214,34 @@ proc stimulus::shares {slot} {
     return $share_cache($slot)
 }
 
+# Numeric states of a preset, one {v1 v2 v3 v4} per slot, with each word
+# (level or -level) taken from values and scaled as plates scales it
+proc stimulus::state_values {states values} {
+    set result {}
+    foreach state $states slot {0 1 2 3} {
+        set shares [shares $slot]
+        set numbers {}
+        foreach word $state share $shares {
+            if {[string is double -strict $word]} {
+                lappend numbers [expr {double($word)}]
+                continue
+            }
+            set sign 1.0
+            set name $word
+            if {[string index $word 0] eq "-"} {
+                set sign -1.0
+                set name [string range $word 1 end]
+            }
+            if {![dict exists $values $name]} {
+                error "no value for the preset parameter $name"
+            }
+            lappend numbers [expr {$sign*$share*[dict get $values $name]}]
+        }
+        lappend result $numbers
+    }
+    return $result
+}
+
 # ----------------------------------------------------------------------------
 # .ic lines
 # ----------------------------------------------------------------------------

@@ -80,6 +80,15 @@ test ringdown-preset {the ring-down starts from channel 12's full-scale state in
     expr {[lsearch -glob $lines "*xbq1.xs1.bpo)={vdd/2+0.5*(${b}*(level))}"] >= 0}
 } -result 1
 
+test state-values {settle's level words become the slots' full-scale states, ch23 negated} -body {
+    set states [stimulus::state_values [dict get $stimulus::presets settle] {level 0.5}]
+    list [format %.3f [lindex $states 1 3]] [format %.3f [lindex $states 2 3]] [lindex $states 0]
+} -result {0.500 -0.500 {0.0 0.0 0.0 0.0}}
+
+test state-values-missing {a word without a value fails} -body {
+    stimulus::state_values [dict get $stimulus::presets memory] {}
+} -returnCodes error -match glob -result {no value*}
+
 test sequencer-missing {a missing sequencer netlist fails} -body {
     stimulus::sequencer_ic /nonexistent/slot_seq.spice xdut.xtime.xseq [stimulus::sequencer_wanted]
 } -returnCodes error -match glob -result {no sequencer netlist*}

@@ -30,7 +30,7 @@ The last setting was also run at ss_cold (5,663 iterations, 26.7 s, 0.001 mV aga
 
 ## 3. Cost
 
-The benches on the block deck cost the following (ngspice's rusage, with four to six other ngspice runs sharing the eight cores, load average 4 to 6). The CPU time of one Newton iteration rose from 4.3 ms to 6.4 ms as the load grew, while the iterations per period stayed near 735, so the iterations are the figure to compare. On an idle core the first circuit's biquad 1 deck took 1.7 ms per iteration (architecture section 5, 4.6 s and 2,759 iterations a period), which would put these benches near 1.3 s a period. That is an estimate, because no idle core was available for this work.
+The benches on the block deck cost the following (ngspice's rusage, with four to six other ngspice runs sharing the eight cores, load average 4 to 6). The CPU time of one Newton iteration rose from 4.3 ms to 6.4 ms as the load grew, while the iterations per period stayed near 735, so the iterations are the figure to compare. On an idle core the first circuit's biquad 1 deck took 1.7 ms per iteration (architecture section 5, 4.6 s and 2,759 iterations a period), which would put these benches near 1.2 s a period. That is an estimate, because no idle core was available for this work.
 
 | Bench | Corner | Master periods | Iterations per period | Accepted points per period | CPU s per period |
 |---|---|---|---|---|---|
