@@ -25,6 +25,7 @@ reset
 run
 let out = v(b1p) - v(b1n)
 wrdata psrr_flat.txt out vdd
+rusage all
 quit 0
 .endc
 .end
