@@ -23,13 +23,96 @@ proc topology::levels {data slot segment} {
     variable before_s
     set period [expr {1.0/$reference::master_hz}]
     set count [expr {$segment/$reference::slots}]
-    set levels {}
+    set parts {}
     foreach part {0 1 2 3} {
-        set samples [wave::slot_samples [dict get $data time] [dict get $data out] \
+        lappend parts [wave::slot_samples [dict get $data time] [dict get $data out] \
             $start_s $period $slot [expr {$part*$count}] $count $before_s]
-        lappend levels [ringdown::level $samples]
     }
-    return $levels
+    joint_levels $parts
+}
+
+# Least squares on y(n) = c1 y(n-1) + c2 y(n-2) + d_p over every segment p at
+# once. The offsets and the step leave the poles alone, so c1 and c2 are
+# shared, which keeps the fit of a slow channel (channel 1 turns by only 0.8
+# rad in a segment's six samples) well conditioned. Returns each segment's
+# level d_p / (1 - c1 - c2).
+proc topology::joint_levels {parts} {
+    set count [llength $parts]
+    set size [expr {2 + $count}]
+    set m [lrepeat $size [lrepeat $size 0.0]]
+    set v [lrepeat $size 0.0]
+    set equations 0
+    foreach samples $parts p [lsearch -all $parts *] {
+        if {[llength $samples] < 3} {
+            error "a segment of [llength $samples] samples gives no equation"
+        }
+        foreach value $samples {
+            if {![string is double -strict $value]} {
+                error "the sample '$value' is no number"
+            }
+        }
+        for {set n 2} {$n < [llength $samples]} {incr n} {
+            set row [lrepeat $size 0.0]
+            lset row 0 [lindex $samples [expr {$n - 1}]]
+            lset row 1 [lindex $samples [expr {$n - 2}]]
+            lset row [expr {2 + $p}] 1.0
+            set y [lindex $samples $n]
+            for {set i 0} {$i < $size} {incr i} {
+                for {set j 0} {$j < $size} {incr j} {
+                    lset m $i $j [expr {[lindex $m $i $j] + [lindex $row $i]*[lindex $row $j]}]
+                }
+                lset v $i [expr {[lindex $v $i] + [lindex $row $i]*$y}]
+            }
+            incr equations
+        }
+    }
+    if {$equations < $size} {
+        error "$equations equations cannot fit $size unknowns"
+    }
+    set x [solve $m $v]
+    set gain [expr {1.0 - [lindex $x 0] - [lindex $x 1]}]
+    if {abs($gain) < 1e-9} {
+        error "the ring has a pole at DC, so it settles nowhere"
+    }
+    lmap d [lrange $x 2 end] {expr {$d/$gain}}
+}
+
+# Gaussian elimination with partial pivoting
+proc topology::solve {m v} {
+    set size [llength $v]
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $m $i $k]) > abs([lindex $m $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $m $pivot $k]) < 1e-300} {
+            error "the samples are flat, so no level can be fitted"
+        }
+        set row [lindex $m $k]
+        lset m $k [lindex $m $pivot]
+        lset m $pivot $row
+        set value [lindex $v $k]
+        lset v $k [lindex $v $pivot]
+        lset v $pivot $value
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[lindex $m $i $k]/[lindex $m $k $k]}]
+            for {set j $k} {$j < $size} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] - $factor*[lindex $m $k $j]}]
+            }
+            lset v $i [expr {[lindex $v $i] - $factor*[lindex $v $k]}]
+        }
+    }
+    set x [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $v $i]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $m $i $j]*[lindex $x $j]}]
+        }
+        lset x $i [expr {$sum/[lindex $m $i $i]}]
+    }
+    return $x
 }
 
 # Low-pass level J1/A1 times the step, where equation 1a's bandpass output
