@@ -22,4 +22,19 @@ Over the 16 seeds at tt (signoff sim signoff/hunvox.toml psrr --corner tt --samp
 
 ## 3. Topology
 
-bench/topology.sp puts a source in series with the positive input of ota a and of ota b (a copy of the biquad core that the deck defines before the product's own) and runs four segments of 24 master periods: none, 1 mV on ota a, 1 mV on ota b, and a 0.2 V differential DC step at the input. scripts/topology.tcl fits each slot's settling level in each segment from its six samples, with the same second-order fit as the ring-down. Equation 1a moves every slot's output by minus ota a's offset, by nothing of ota b's offset, and by nothing of a DC step, where the resonant lowpass of the first plan would have settled at J1/A1 times the step. The check fails a slot whose shifts are more than 20% of the offset away from these (10% of J1/A1 times the step for the input), or a spread of the ota a shifts above 10% of the offset.
+bench/topology.sp puts a source in series with the positive input of ota a and of ota b (a copy of the biquad core that the deck defines before the product's own) and runs four segments of 24 master periods: none, 1 mV on ota a, 1 mV on ota b, and a 0.2 V differential DC step at the input. scripts/topology.tcl fits each slot's settling levels from its six samples per segment, with y(n) = c1 y(n-1) + c2 y(n-2) + d_p over the four segments at once, because the offsets and the step leave the poles alone. Equation 1a moves every slot's output by minus ota a's offset, by nothing of ota b's offset, and by nothing of a DC step, where the resonant lowpass of the first plan would have settled at J1/A1 times the step. The check fails a slot whose shifts are more than 20% of the offset away from these (10% of J1/A1 times the step for the input), or a spread of the ota a shifts above 10% of the offset.
+
+The first runs used the block deck's solver settings (signoff sim signoff/hunvox.toml topology --corner CORNER, schematic). Their shifts are listed in the following table, in mV for 1 mV on each OTA and for the 0.2 V step.
+
+| Slot | ota a, tt | ota a, ss_cold | ota a, ff_hot | ota b, worst corner | step, worst corner | J1/A1 times the step |
+|---|---|---|---|---|---|---|
+| 0 (channel 1) | -1.270 | -1.236 | -1.332 | 0.042 | 0.059 | 57.06 |
+| 1 (channel 12) | -1.045 | -1.039 | -1.055 | 0.041 | 0.016 | 12.90 |
+| 2 (channel 23) | -1.039 | -1.034 | -1.047 | 0.083 | 0.011 | 9.61 |
+| 3 (zero input) | -1.045 | -1.039 | -1.055 | 0.041 | 0.000 | |
+
+A DC step leaves every slot's output ringing about zero, within 0.06 mV, where the resonant lowpass would sit at 9.6 to 57 mV, and ota b's offset reaches no output by more than 0.08 mV. Channels 12 and 23 and the zero-input slot move by minus ota a's offset within 5.5%. Channel 1 reads 24 to 33% too far, which fails the check at every corner (topology_failures = 2, on channel 1's shift and the spread).
+
+## 4. Channel 1 in the topology check
+
+Channel 1's first biquad moves toward a new level by only AU1/(1 + F1) = 1.6% of the distance per sample, and a segment holds six samples, which turn its ring by 0.8 rad. The level is therefore an extrapolation that magnifies any error on the samples by about 60. A run of the difference equations with channel 1's coefficients and the same four segments (ota a's offset entering as the circuit's charge equations give) gives the shift within 0.03 mV with 1 uV of random error on each sample, and within 0.10 mV with 3 uV, while fitting each segment on its own (as the first version of the measure did) errs by up to 2 mV. The block deck's tolerances moved the outputs by up to 9 uV against the whole-circuit decks' tolerances (bench block.inc), which is enough for channel 1's 0.24 to 0.33 mV. The topology deck therefore goes back to the whole-circuit decks' tolerances (reltol 1e-4, chgtol 1e-14), at about three times the CPU.
