@@ -37,4 +37,4 @@ A DC step leaves every slot's output ringing about zero, within 0.06 mV, where t
 
 ## 4. Channel 1 in the topology check
 
-Channel 1's first biquad moves toward a new level by only AU1/(1 + F1) = 1.6% of the distance per sample, and a segment holds six samples, which turn its ring by 0.8 rad. The level is therefore an extrapolation that magnifies any error on the samples by about 60. A run of the difference equations with channel 1's coefficients and the same four segments (ota a's offset entering as the circuit's charge equations give) gives the shift within 0.03 mV with 1 uV of random error on each sample, and within 0.10 mV with 3 uV, while fitting each segment on its own (as the first version of the measure did) errs by up to 2 mV. The block deck's tolerances moved the outputs by up to 9 uV against the whole-circuit decks' tolerances (bench block.inc), which is enough for channel 1's 0.24 to 0.33 mV. The topology deck therefore goes back to the whole-circuit decks' tolerances (reltol 1e-4, chgtol 1e-14), at about three times the CPU.
+Channel 1's first biquad moves toward a new level by only AU1/(1 + F1) = 1.6% of the distance per sample, and a segment holds six samples, which turn its ring by 0.8 rad. The level is therefore an extrapolation that magnifies any error on the samples by about 60. A run of the difference equations with channel 1's coefficients and the same four segments (ota a's offset entering through U1) gives the shift within 0.03 mV with 1 uV of random error on each sample, and within 0.10 mV with 3 uV, while fitting each segment on its own (as the first version of the measure did) errs by up to 2 mV. The block deck's tolerances moved the outputs by up to 9 uV against the whole-circuit decks' tolerances (bench block.inc), which is enough for channel 1's 0.24 to 0.33 mV. The topology deck therefore goes back to the whole-circuit decks' tolerances (reltol 1e-4, chgtol 1e-14), at about three times the CPU.
