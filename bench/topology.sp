@@ -35,12 +35,6 @@ XWbon bon vss cparasitic C=80f
 .include block.inc
 .include ../build/preset/topology.ic
 
-* Channel 1's level moves by only 1.6% of its distance to the level per
-* sample, so its fit needs the samples to about a microvolt. The block deck's
-* looser tolerances moved outputs by up to 9 uV, and this deck goes back to
-* the whole-circuit decks' tolerances.
-.options reltol=1e-4 chgtol=1e-14
-
 * four segments of seg periods: none, D-OTA offset, B-OTA offset, input step
 .param seg=24 offset=1m dc_volts=0.2 dc_at={3*seg*period + 0.5*period}
 

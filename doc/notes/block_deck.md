@@ -26,7 +26,7 @@ The block deck first ran with the whole-circuit decks' settings (KLU, gear of or
 | chgtol 1e-12, 0.5 us | 6,798 | 2,183 | 67 | 3.73 | 0.003 mV |
 | chgtol 1e-12, reltol 5e-4, 0.5 us | 5,835 | 1,978 | 4 | 3.13 | 0.006 mV |
 
-The last setting was also run at ss_cold (5,663 iterations, 26.7 s, 0.001 mV against the present settings) and at ff_hot (5,900 iterations, 26.6 s, 0.009 mV), and block.inc takes it. Every bench on the deck ran to its end at every corner with it (section 3). The topology bench is the exception, because channel 1's level fit needs the samples to about a microvolt, and it goes back to reltol 1e-4 and chgtol 1e-14.
+The last setting was also run at ss_cold (5,663 iterations, 26.7 s, 0.001 mV against the present settings) and at ff_hot (5,900 iterations, 26.6 s, 0.009 mV), and block.inc takes it. Every bench on the deck ran to its end at every corner with it (section 3). The topology bench run once with the whole-circuit decks' tolerances (reltol 1e-4, chgtol 1e-14) at tt and ff_hot gave every shift within 0.001 mV of the block deck's settings, at 2.5 times the CPU (901 s for 96.5 periods at tt).
 
 ## 3. Cost
 

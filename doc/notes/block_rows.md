@@ -37,4 +37,6 @@ A DC step leaves every slot's output ringing about zero, within 0.06 mV, where t
 
 ## 4. Channel 1 in the topology check
 
-Channel 1's first biquad moves toward a new level by only AU1/(1 + F1) = 1.6% of the distance per sample, and a segment holds six samples, which turn its ring by 0.8 rad. The level is therefore an extrapolation that magnifies any error on the samples by about 60. A run of the difference equations with channel 1's coefficients and the same four segments (ota a's offset entering through U1) gives the shift within 0.03 mV with 1 uV of random error on each sample, and within 0.10 mV with 3 uV, while fitting each segment on its own (as the first version of the measure did) errs by up to 2 mV. The block deck's tolerances moved the outputs by up to 9 uV against the whole-circuit decks' tolerances (bench block.inc), which is enough for channel 1's 0.24 to 0.33 mV. The topology deck therefore goes back to the whole-circuit decks' tolerances (reltol 1e-4, chgtol 1e-14), at about three times the CPU.
+Channel 1's first biquad moves toward a new level by only AU1/(1 + F1) = 1.6% of the distance per sample, and a segment holds six samples, which turn its ring by 0.8 rad, so its level is an extrapolation. A run of the difference equations with channel 1's coefficients and the same four segments gives ota a's shift within 0.03 mV with 1 uV of random error on each sample and within 0.10 mV with 3 uV when the four segments are fitted at once, while fitting each segment on its own (the first version of the measure) erred by up to 2 mV. Solver error is not the cause either: the topology bench run with the whole-circuit decks' tolerances (reltol 1e-4, chgtol 1e-14) gave channel 1's samples within 0.4 uV and its shift within 0.001 mV of the block deck's (-1.271 mV at tt, -1.332 mV at ff_hot).
+
+The shift beyond the offset is 27%, 4.5% and 3.9% for channels 1, 12 and 23, whose U1 is 1.53, 4.7 and 10.8 pF, so it grows as U1 shrinks. That points to a charge into ota a's summing nodes that follows the offset but not the slot's capacitors, for example the summing nodes' parasitic capacitance, which the rs phase ties to vcmi in every slot gap and ota a then moves back by its offset. A charge of 0.2 to 0.4 pF times the offset per period would account for it. This is not shown yet, and the check stays open for channel 1.
