@@ -34,7 +34,7 @@ The benches on the block deck cost the following (ngspice's rusage, with four to
 
 | Bench | Corner | Master periods | Iterations per period | Accepted points per period | CPU s per period |
 |---|---|---|---|---|---|
-| cpu_block (8 periods) | tt | 8 | 729 | 247 | 3.13 |
+| cpu_block (make cpu) | tt | 8 | 731 | 248 | 5.18 |
 | ringdown | tt | 100 | 735 | 252 | 4.29 |
 | ringdown | ss_cold | 100 | 706 | 242 | 4.55 |
 | ringdown | ff_hot | 100 | 741 | 255 | 4.63 |
