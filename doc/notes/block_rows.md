@@ -18,7 +18,7 @@ The pole sits 0.13 to 0.16% below its design value at every corner, which is clo
 
 bench/psrr.sp runs each seed twice in one ngspice process, with the 50 mV supply step at the start of master period 1 and without it (alterparam and reset keep the seed's mismatch). scripts/psrr.tcl takes every period's output 0.5 us before its end in periods 1 to 20 in both runs, and the largest difference sample by sample gives the supply response, so offsets that are still settling from time 0 appear in both runs and cancel. It also checks that the stepped run's supply rose by the step within 10% and that the other run's supply stayed within 1% of the step, so runs given in the wrong order fail.
 
-Over the 16 seeds at tt (signoff sim signoff/hunvox.toml psrr --corner tt --samples 16 -j 2, schematic) the largest output change was 0.0059 to 0.0297 mV, which gives 64.5 dB for the worst seed (seed 8) and 72 to 79 dB for the others. The row asks for 36 dB. Before the step the two runs agree exactly, while the outputs themselves still move by about 1 mV from the offsets settling from time 0, which the first psrr bench would have counted. Note that the solver settings of the block deck moved the ring-down's outputs by up to 0.009 mV, which is the size of most seeds' figure, so only the worst seed's figure is clearly above the solver's own error.
+Over the 16 seeds at tt (signoff sim signoff/hunvox.toml psrr --corner tt --samples 16 -j 2, schematic) the largest output change was 0.0059 to 0.0297 mV, which gives 64.5 dB for the worst seed (seed 8) and 72 to 79 dB for the others. The row asks for 36 dB. Two seeds each at ss_cold and ff_hot (--samples 2) gave 71.7 and 76.0 dB at ss_cold and 59.7 and 64.7 dB at ff_hot. Before the step the two runs agree exactly, while the outputs themselves still move by about 1 mV from the offsets settling from time 0, which the first psrr bench would have counted. Note that the solver settings of the block deck moved the ring-down's outputs by up to 0.009 mV, which is the size of most seeds' figure, so only the worst seed's figure is clearly above the solver's own error.
 
 ## 3. Topology
 
