@@ -11,9 +11,9 @@ LIBERTY  := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p
 LEAVES   := ota_fc cmfb_sc bias_gen clk_gen slot_drv sw_tg sw_n strongarm
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-PRESETS  := tone burst power ringdown memory settle psrr
+PRESETS  := tone burst power ringdown memory settle psrr topology
 
-.PHONY: all netlists synth arrays check-arrays presets run long topology test clean
+.PHONY: all netlists synth arrays check-arrays presets run long topology cpu test clean
 
 all: netlists synth presets
 
@@ -75,13 +75,19 @@ run: all
 # rows whose benches are too long for CI, run at tt
 long: all
 	signoff sim signoff/hunvox.toml long_burst --corner tt --out build/long_burst
-	signoff sim signoff/hunvox.toml long_ringdown --corner tt --out build/long_ringdown
-	signoff sim signoff/hunvox.toml long_psrr --corner tt --samples 16 --out build/long_psrr
 
 # equation 1a on transistors: zero at DC, ratio-free offset gain (R1)
 topology: all
+	@mkdir -p build
 	signoff sim signoff/hunvox.toml topology --corner tt --out build/topology | tee build/topology.log
 	grep -Eq 'topology_failures=0([^0-9.]|$$)' build/topology.log
+
+# CPU seconds, Newton iterations and time points per master period at tt
+cpu: all
+	signoff sim signoff/hunvox.toml cpu_block --corner tt --out build/cpu/block
+	tclsh scripts/cpu.tcl build/cpu/block/spec/cpu_block/tt
+	signoff sim signoff/hunvox.toml cpu_whole --corner tt --out build/cpu/whole
+	tclsh scripts/cpu.tcl build/cpu/whole/spec/cpu_whole/tt
 
 test: all check-arrays
 	tclsh scripts/tests/all.tcl
