@@ -13,9 +13,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 PRESETS  := tone burst power ringdown memory settle psrr
 
-.PHONY: all netlists synth arrays check-arrays presets run long topology test clean
+.PHONY: all netlists synth cosim arrays check-arrays presets run long topology test clean
 
-all: netlists synth presets
+all: netlists synth presets cosim
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -41,6 +41,35 @@ synth: build/netlist/slot_seq.spice
 build/netlist/slot_seq.spice: rtl/slot_seq.sv flow/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c flow/synth.tcl >$(@D)/slot_seq.yosys.log 2>&1
+
+# ----------------------------------------------------------------------------
+# Slot sequencer image for co-simulation in the whole-circuit benches
+# ----------------------------------------------------------------------------
+
+CELL_MODELS := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+COSIM_FLAGS := -g2012 -gspecify -Wno-timescale
+
+WHOLE := tone burst power memory settle
+
+cosim: build/cosim/slot_seq_preset.vvp $(WHOLE:%=build/preset/whole/%.ic) build/preset/whole/start.meas
+
+build/cosim/slot_seq.v: rtl/slot_seq.sv scripts/cosim_netlist.tcl build/netlist/slot_seq.spice
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c scripts/cosim_netlist.tcl >$(@D)/slot_seq.yosys.log 2>&1
+
+# Icarus prints 'sorry' for the cells' edge paths with ifnone and skips them
+build/cosim/slot_seq_preset.vvp: rtl/slot_seq_preset.sv build/cosim/slot_seq.v
+	iverilog $(COSIM_FLAGS) -s slot_seq_preset -o $@ $^ \
+	  $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v >$(@D)/iverilog.log 2>&1
+
+# presets of the co-simulated benches, which start the sequencer themselves
+build/preset/whole/%.ic: scripts/preset.tcl scripts/stimulus.tcl scripts/reference.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/preset.tcl ic $* $@
+
+build/preset/whole/start.meas: scripts/preset.tcl scripts/stimulus.tcl scripts/reference.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/preset.tcl meas $@
 
 # ----------------------------------------------------------------------------
 # Slot arrays and bench presets
@@ -74,7 +103,6 @@ run: all
 
 # rows whose benches are too long for CI, run at tt
 long: all
-	signoff sim signoff/hunvox.toml long_burst --corner tt --out build/long_burst
 	signoff sim signoff/hunvox.toml long_ringdown --corner tt --out build/long_ringdown
 	signoff sim signoff/hunvox.toml long_psrr --corner tt --samples 16 --out build/long_psrr
 

@@ -3,7 +3,8 @@ clocks bench: clk_gen, slot_seq and four slot_drv
 * clocks.sp    Boundary order and margins of the slot clocks
 * ----------------------------------------------------------------------------
 
-.include "build/netlist/slot_seq.spice"
+.include slot_seq_preset.inc
+.param seq_hold=0
 
 .param vh  = {vdd / 2}
 .param tm  = 23.99u
@@ -20,10 +21,9 @@ Vss  vss 0 0
 Vclk clk_src 0 pulse(0 {vdd} {t0} 3n 3n {tm / 2 - 3n} {tm})
 Rclk clk_src clk 1k
 
-* rst_n is driven through 100 ohm because with 1 kohm the transient stops
-* with 'timestep too small' on rst_n at a seq_clk edge at ss_cold
-Vrst rst_src 0 pwl(0 0 {t0 - 0.8u} 0 {t0 - 0.8u + 3n} {vdd})
-Rrst rst_src rst_n 100
+* The sequencer is co-simulated from reset. Its XSPICE bridges force trtol
+* to 1, which only makes this short run more exact.
+Vrst rst_n 0 pwl(0 0 {t0 - 0.8u} 0 {t0 - 0.8u + 3n} {vdd})
 
 * ----------------------------------------------------------------------------
 * Clock generator, sequencer and slot drivers
@@ -97,6 +97,7 @@ Xl_ov   out_valid  vss cparasitic C=20f
 .save v(clk) v(p1) v(p1e) v(p2) v(p2e) v(strobe) v(we) v(wee) v(rs) v(seq_clk)
 +     v(slot_1) v(probe_we) v(b7) i(Vdd)
 .tran 1n {t0 + tm + 0.6u} 0 100n
+
 
 .meas tran t_p2e_fall   when v(p2e)=vh    fall=2
 .meas tran t_p2_fall    when v(p2)=vh     fall=2

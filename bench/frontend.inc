@@ -6,7 +6,7 @@
 .include ../spice/biquad.spice
 .include ../spice/sign_stage.spice
 .include ../spice/hunvox.spice
-.include ../build/netlist/slot_seq.spice
+.include slot_seq_preset.inc
 .include sources.inc
 
 Xdut vdd 0 clk rst_n vinp vinn rectp rectn out_slot_0 out_slot_1 out_valid hunvox
@@ -17,3 +17,18 @@ XCrn rectn 0 cap_cmim w=25.77u l=25.77u
 XCs0 out_slot_0 0 cparasitic C=10f
 XCs1 out_slot_1 0 cparasitic C=10f
 XCv  out_valid  0 cparasitic C=10f
+
+* ----------------------------------------------------------------------------
+* Run check
+* ----------------------------------------------------------------------------
+
+* Event monitors of the sequencer and the rectifier latch, written by eprvcd
+* for scripts/runcheck.tcl
+Amon [xdut.xtime.seq_clk rst_n xdut.xtime.slot_0 xdut.xtime.slot_1 xdut.xtime.slot_2
++     xdut.xtime.slot_3 xdut.xtime.clear xdut.strobe xdut.q xdut.qb]
++    [mon_seq_clk mon_rst_n mon_slot_0 mon_slot_1 mon_slot_2 mon_slot_3 mon_clear
++     mon_strobe mon_q mon_qb] monitor
+.model monitor adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* state of every B and D at the end of period 0
+.include ../build/preset/whole/start.meas
