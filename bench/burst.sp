@@ -4,16 +4,18 @@
 * ----------------------------------------------------------------------------
 
 .include frontend.inc
-.include ../build/preset/burst.ic
+.include ../build/preset/whole/burst.ic
+.include saves.inc
 
 * the tone ends after five frames, so the ring-down is judged too
 .param tone_stop={20.5*period}
 
-.save v(rectp) v(rectn)
 .tran 0.1u {41*period}
 
 .control
+set xtrtol=7
 run
+.include checks.inc
 let rect = v(rectp) - v(rectn)
 wrdata burst.txt rect
 .endc

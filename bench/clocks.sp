@@ -4,7 +4,6 @@ clocks bench: clk_gen, slot_seq and four slot_drv
 * ----------------------------------------------------------------------------
 
 .include slot_seq_preset.inc
-.param seq_hold=0
 
 .param vh  = {vdd / 2}
 .param tm  = 23.99u
@@ -21,8 +20,8 @@ Vss  vss 0 0
 Vclk clk_src 0 pulse(0 {vdd} {t0} 3n 3n {tm / 2 - 3n} {tm})
 Rclk clk_src clk 1k
 
-* The sequencer is co-simulated from reset. Its XSPICE bridges force trtol
-* to 1, which only makes this short run more exact.
+* The co-simulated sequencer starts in slot 3 whatever rst_n does. Its
+* XSPICE bridges force trtol to 1, which only makes this short run more exact.
 Vrst rst_n 0 pwl(0 0 {t0 - 0.8u} 0 {t0 - 0.8u + 3n} {vdd})
 
 * ----------------------------------------------------------------------------
@@ -57,9 +56,9 @@ Xld1  b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 vss slot_load
 Xld2  c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 vss slot_load
 Xld3  d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 vss slot_load
 
-* Replica driver with we held high, so that its s_we follows slot_1 and
+* Replica driver with we held high, so that its s_we follows slot_0 and
 * shows the delay from seq_clk through slot_seq and slot_drv
-Xprobe slot_1 vss vss vss vss vss vdd vdd e1 e2 e3 e4 e5 e6 probe_we e8 e9 e10 e11
+Xprobe slot_0 vss vss vss vss vss vdd vdd e1 e2 e3 e4 e5 e6 probe_we e8 e9 e10 e11
 +      vdd vss slot_drv
 Xldp   e1 e2 e3 e4 e5 e6 probe_we e8 e9 e10 e11 vss slot_load
 

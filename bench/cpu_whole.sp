@@ -8,15 +8,13 @@
 
 .param periods=4
 
-.save v(rectp) v(rectn) v(xdut.b2p) v(xdut.b2n)
+.include saves.inc
 .tran 0.1u {periods*period}
 
 .control
 set xtrtol=7
 run
-rusage all
-meas tran rect_end find v(rectp,rectn) at=95u
-meas tran ota_d_end find v(xdut.b2p,xdut.b2n) at=95u
-eprvcd mon_seq_clk mon_rst_n mon_slot_0 mon_slot_1 mon_slot_2 mon_slot_3 mon_clear mon_strobe mon_q mon_qb > events.vcd
+.include checks.inc
+meas tran rect_end find ota_e at=95u
 .endc
 .end

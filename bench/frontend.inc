@@ -29,6 +29,3 @@ Amon [xdut.xtime.seq_clk rst_n xdut.xtime.slot_0 xdut.xtime.slot_1 xdut.xtime.sl
 +    [mon_seq_clk mon_rst_n mon_slot_0 mon_slot_1 mon_slot_2 mon_slot_3 mon_clear
 +     mon_strobe mon_q mon_qb] monitor
 .model monitor adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-
-* state of every B and D at the end of period 0
-.include ../build/preset/whole/start.meas

@@ -4,12 +4,19 @@
 * ----------------------------------------------------------------------------
 
 .include frontend.inc
-.include ../build/preset/power.ic
+.include ../build/preset/whole/power.ic
+.include saves.inc
 
-.save i(Vdd)
+.save i(Vdd) v(vdd)
 .tran 0.1u {8*period}
 
 * the second frame, once the references have recovered from the start
-.meas tran supply_a avg i(Vdd) from={4*period} to={8*period}
-.meas tran power_uw param='-supply_a*vdd*1e6'
+.control
+set xtrtol=7
+run
+.include checks.inc
+meas tran supply_a avg i(Vdd) from=95.97u to=191.94u
+let power_uw = -supply_a*v(vdd)[0]*1e6
+print power_uw
+.endc
 .end

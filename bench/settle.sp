@@ -4,14 +4,13 @@
 * ----------------------------------------------------------------------------
 
 .include frontend.inc
-.include ../build/preset/settle.ic
+.include ../build/preset/whole/settle.ic
+.include saves.inc
 
 * channel 12 and channel 23 preset at opposite full-scale states, no input
 .param level=0.5 tone_volts=0
 
 .save v(xdut.p1) v(xdut.p2) v(xdut.xtime.we)
-+     v(xdut.b1p) v(xdut.b1n) v(xdut.b2p) v(xdut.b2n)
-+     v(xdut.xbq1.dop) v(xdut.xbq1.don) v(xdut.xbq2.dop) v(xdut.xbq2.don)
 +     v(xdut.xbq1.xs2.upl) v(xdut.xbq1.xs2.unl) v(xdut.xbq1.xs2.apl) v(xdut.xbq1.xs2.anl)
 +     v(xdut.xbq1.xs2.fpl) v(xdut.xbq1.xs2.fnl) v(xdut.xbq2.xs2.upl) v(xdut.xbq2.xs2.unl)
 +     v(xdut.xbq2.xs2.apl) v(xdut.xbq2.xs2.anl) v(xdut.xbq2.xs2.jpl) v(xdut.xbq2.xs2.jnl)
@@ -19,7 +18,9 @@
 .tran 50n {3.5*period + 0.5u} 0 50n
 
 .control
+set xtrtol=7
 run
+.include checks.inc
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
 let we = v(xdut.xtime.we)

@@ -6,8 +6,6 @@
 * netlist runs in Icarus (build/cosim/slot_seq_preset.vvp), which resets and
 * clocks it to slot 3 with clear low at time zero.
 
-.param seq_hold=1
-
 .subckt slot_seq seq_clk rst_n slot_0 slot_1 slot_2 slot_3 clear
 + out_slot_0 out_slot_1 out_valid vdd vss
 
@@ -17,9 +15,8 @@ Aseq [d_seq_clk d_rst_n]
 +    seq_logic
 
 * d_cosim holds its outputs low until the first time step, so the bits that
-* are high in slot 3 are held high through the operating point and 10 ns.
-* A bench that starts in reset sets seq_hold to 0.
-Vhold hold 0 PWL(0 {seq_hold*vdd} 10n {seq_hold*vdd} 10.1n 0)
+* are high in slot 3 are held high through the operating point and 10 ns
+Vhold hold 0 PWL(0 {vdd} 10n {vdd} 10.1n 0)
 Ahold [hold] [d_hold] seq_in
 Aor3 [q_slot_3 d_hold]     d_slot_3     seq_or
 Aor1 [q_out_slot_1 d_hold] d_out_slot_1 seq_or

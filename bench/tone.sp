@@ -4,13 +4,16 @@
 * ----------------------------------------------------------------------------
 
 .include frontend.inc
-.include ../build/preset/tone.ic
+.include ../build/preset/whole/tone.ic
+.include saves.inc
 
-.save v(rectp) v(rectn)
-.tran 0.1u {13*period}
+* frames 1 to 4 and the output period of their last sample
+.tran 0.1u {21*period + 1u}
 
 .control
+set xtrtol=7
 run
+.include checks.inc
 let rect = v(rectp) - v(rectn)
 wrdata tone.txt rect
 .endc

@@ -17,16 +17,16 @@ module slot_seq_preset (
   wire rst_n   = booting ? boot_rst_n : ctl[0];
 
   // Reset and three clocks at time zero leave slot 3 served and clear low.
-  // The bench's own seq_clk and rst_n take over once seq_clk reads low and
-  // rst_n reads either level, because the flip-flops go unknown on an
-  // unknown clock or reset. A bench that starts in reset gets a plain reset.
+  // The bench's own seq_clk and rst_n take over once they read low and high.
+  // The flip-flops go unknown on an unknown clock or reset, and a reset
+  // seen while ngspice solves the operating point would empty the presets.
   initial begin
     #0 boot_rst_n = 1'b1;
     repeat (3) begin
       #0 boot_clk = 1'b1;
       #0 boot_clk = 1'b0;
     end
-    wait (ctl[1] === 1'b0 && (ctl[0] === 1'b0 || ctl[0] === 1'b1));
+    wait (ctl === 2'b01);
     booting = 1'b0;
   end
 

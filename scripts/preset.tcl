@@ -7,14 +7,49 @@ source [file join [file dirname [info script]] stimulus.tcl]
 namespace eval preset {
     # a preset state may be off by this share of full scale after period 0
     variable tolerance 0.01
+
+    # in-band tones whose settled peak sets a slot's full-scale state
+    variable tones {0 250 1 1365 2 3894 3 1365}
 }
 
-# Every slot's {v1 v2 v3 v4} at time 0. A state may name a deck parameter
-# (level), which values maps to a number.
+# State {v1 v2 v3 v4} of a slot when its own in-band tone, settled, puts ota d
+# at its peak, scaled so that ota d reads full scale
+proc preset::full_scale_state {slot} {
+    variable tones
+    set channel [lindex $reference::channels $slot]
+    set inputs [reference::tone_inputs $slot 1.0 [dict get $tones $slot] 0.0 [stimulus::sampled_s] 0 3000]
+    set run [reference::run [reference::coefficients $channel] {0 0 0 0} $inputs]
+    set best {}
+    set peak 0.0
+    foreach state [lrange $run 2000 end] {
+        if {abs([lindex $state 3]) > $peak} {
+            set peak [expr {abs([lindex $state 3])}]
+            set best $state
+        }
+    }
+    set scale [expr {$stimulus::full_scale/[lindex $best 3]}]
+    lmap v $best {expr {$v*$scale}}
+}
+
+# Fixed presets of the co-simulated benches, as expressions of the deck's
+# level (full scale at 0.5): memory holds channel 12 at its full-scale
+# state, settle also channel 23 at the negative of its own
+proc preset::fixed {name} {
+    set zero {0 0 0 0}
+    set ch12 [lmap v [full_scale_state 1] {format "level*(%.6f)" [expr {$v/$stimulus::full_scale}]}]
+    set ch23 [lmap v [full_scale_state 2] {format "level*(%.6f)" [expr {-$v/$stimulus::full_scale}]}]
+    switch -- $name {
+        memory  { list $zero $ch12 $zero $zero }
+        settle  { list $zero $ch12 $ch23 $zero }
+        default { error "no fixed preset $name" }
+    }
+}
+
+# Every slot's {v1 v2 v3 v4} at time 0, with the deck's parameters in values
 proc preset::states {name {values {}}} {
-    if {[dict exists $stimulus::presets $name]} {
+    if {$name in {memory settle}} {
         set states {}
-        foreach state [dict get $stimulus::presets $name] {
+        foreach state [fixed $name] {
             lappend states [lmap v $state {value $v $values}]
         }
         return $states
@@ -24,25 +59,20 @@ proc preset::states {name {values {}}} {
 }
 
 proc preset::value {word values} {
-    set sign 1.0
-    if {[string index $word 0] eq "-"} {
-        set sign -1.0
-        set word [string range $word 1 end]
+    dict for {parameter number} $values {
+        set word [string map [list $parameter $number] $word]
     }
-    if {[string is double -strict $word]} {
-        return [expr {$sign*$word}]
+    if {[catch {expr "1.0*($word)"} number] || ![string is double -strict $number]} {
+        error "no value for the preset state $word"
     }
-    if {![dict exists $values $word]} {
-        error "no value for the preset parameter $word"
-    }
-    expr {$sign*[dict get $values $word]}
+    return $number
 }
 
 # States at the end of period 0, in which slot 0 takes one sample. Benches
 # whose presets are fixed states have no input.
 proc preset::after_first {name {values {}}} {
     set states [states $name $values]
-    if {[dict exists $stimulus::presets $name]} {
+    if {$name in {memory settle}} {
         set next [reference::step [reference::coefficients [lindex $reference::channels 0]] [lindex $states 0] 0.0]
     } else {
         set s [stimulus::bench $name]
@@ -56,8 +86,8 @@ proc preset::after_first {name {values {}}} {
 # .ic lines of B, D, the empty plates and the rectifier latch. The
 # co-simulated sequencer is started by its own wrapper, so it gets none.
 proc preset::ic_lines {name} {
-    if {[dict exists $stimulus::presets $name]} {
-        set states [dict get $stimulus::presets $name]
+    if {$name in {memory settle}} {
+        set states [fixed $name]
     } else {
         set states [states $name]
     }
@@ -140,19 +170,21 @@ proc preset::check {measured expected} {
     list $worst $where
 }
 
-# .meas lines that write the state of every B and D at the second rising
-# seq_clk, when every slot's B and D are disconnected
+# Control-section commands that write the state of every B and D at the
+# second rising seq_clk, when every slot's B and D are disconnected. A
+# netlist .meas would make ngspice run a batch deck's transient twice.
 proc preset::meas_lines {} {
     set when "when v(xdut.xtime.seq_clk)=0.5 rise=2"
-
     set lines {}
     foreach slot {0 1 2 3} {
         foreach biquad {1 2} {
             foreach cap {b d} {
                 foreach side {p n} {
                     set path xdut.xbq$biquad.xs$slot
-                    lappend lines [format "meas tran start_s%d_b%d_%s_%s find v(%s.%s%so,%s.%s%ss) %s" \
-                        $slot $biquad $cap $side $path $cap $side $path $cap $side $when]
+                    set name s${slot}_b${biquad}_${cap}_$side
+                    lappend lines [format "let across_%s = v(%s.%s%so) - v(%s.%s%ss)" \
+                        $name $path $cap $side $path $cap $side]
+                    lappend lines "meas tran start_$name find across_$name $when"
                 }
             }
         }

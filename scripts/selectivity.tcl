@@ -4,7 +4,9 @@
 
 namespace eval selectivity {}
 
-proc selectivity::mean {values} {
+# Mean rectified amplitude. Signed samples would let an offset and a
+# residual tone cancel.
+proc selectivity::level {values} {
     if {[llength $values] == 0} {
         error "a slot has no samples"
     }
@@ -13,7 +15,7 @@ proc selectivity::mean {values} {
         if {![string is double -strict $value]} {
             error "the sample '$value' is no number"
         }
-        set sum [expr {$sum + $value}]
+        set sum [expr {$sum + abs($value)}]
     }
     expr {$sum/[llength $values]}
 }
@@ -26,7 +28,7 @@ proc selectivity::measure {levels wanted} {
     if {[dict size $levels] < 2} {
         error "no other slot to compare with"
     }
-    set signal [mean [dict get $levels $wanted]]
+    set signal [level [dict get $levels $wanted]]
     if {$signal <= 0} {
         error "slot $wanted has no rectified signal ($signal)"
     }
@@ -36,9 +38,9 @@ proc selectivity::measure {levels wanted} {
         if {$slot eq $wanted} {
             continue
         }
-        set level [expr {abs([mean $values])}]
-        if {$level > $largest} {
-            set largest $level
+        set other [level $values]
+        if {$other > $largest} {
+            set largest $other
             set worst $slot
         }
     }

@@ -24,16 +24,36 @@ test missing-level {a missing sign fails} -body {
     post::memory_share {{0.5 0.004 0 0 0 0.3}} 0.5 -0.5
 } -returnCodes error -match glob -result {no runs*}
 
-test garbled {a garbled table fails} -setup {
-    set path [makeFile "0.5 0.004 x 0 0 0.3\n" runs.txt]
+test row {a run's row gets its level in front} -setup {
+    set path [makeFile "0.004 0 0 0 0.3\n" row.txt]
 } -body {
-    post::memory $path
+    post::memory_row $path -0.5
 } -cleanup {
-    removeFile runs.txt
+    removeFile row.txt
+} -result {-0.5 0.004 0 0 0 0.3}
+
+test garbled {a garbled row fails} -setup {
+    set path [makeFile "0.004 x 0 0 0.3\n" row.txt]
+} -body {
+    post::memory_row $path 0.5
+} -cleanup {
+    removeFile row.txt
 } -returnCodes error -match glob -result {*no number*}
 
-test missing-file {a missing table fails} -body {
-    post::memory /nonexistent/memory_runs.txt
+test short-row {a row with a column missing fails} -setup {
+    set path [makeFile "0.004 0 0 0.3\n" row.txt]
+} -body {
+    post::memory_row $path 0.5
+} -cleanup {
+    removeFile row.txt
+} -returnCodes error -match glob -result {*not 5}
+
+test missing-file {a missing row fails} -body {
+    post::memory_row /nonexistent/memory_row.txt 0.5
 } -returnCodes error -match glob -result {no table*}
+
+test missing-deck {a rerun without the deck fails} -body {
+    post::memory_rerun /nonexistent -0.5
+} -returnCodes error -match glob -result {no deck*}
 
 cleanupTests

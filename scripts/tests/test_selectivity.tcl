@@ -31,7 +31,16 @@ test garbled {a sample that is no number fails} -body {
 } -returnCodes error -match glob -result {*no number*}
 
 test no-signal {a slot with no rectified signal fails} -body {
-    selectivity::measure {0 {0.1} 1 {-0.1}} 1
+    selectivity::measure {0 {0.1} 1 {0.0 0.0}} 1
 } -returnCodes error -match glob -result {*no rectified signal*}
+
+test rectified-mean {signed samples of another slot count by their size, not their mean} -body {
+    lassign [selectivity::measure {0 {0.01 -0.01 0.01 -0.01} 1 {0.1 0.1}} 1] db worst
+    list [format %.3f $db] $worst
+} -result {20.000 0}
+
+test known-level {the level is the mean rectified amplitude} -body {
+    format %.4f [selectivity::level {0.2 -0.1 0.3 -0.2}]
+} -result 0.2000
 
 cleanupTests

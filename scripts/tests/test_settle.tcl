@@ -72,4 +72,52 @@ test garbled {a value that is no number fails} -body {
     settle::time_s $times $values 1e-6 10e-6 0.001
 } -returnCodes error -match glob -result {*no number*}
 
+# ----------------------------------------------------------------------------
+# Judged against equation 1a
+# ----------------------------------------------------------------------------
+
+test judge-known {a 0.3 V step of 100 ns ends at 0.9 V and settles to 0.1% of it in 581 ns} -body {
+    lassign [exponential 100e-9 0.3] times values
+    lassign [settle::judge $times $values 1e-6 10e-6 0.9 1 0.001 0.01] time final move
+    list [expr {abs($time - 580.9e-9) < 3e-9}] [format %.4f $final] [format %.3f $move]
+} -result {1 0.9000 0.300}
+
+test judge-factor-two {a doubled time constant doubles the time} -body {
+    lassign [exponential 100e-9 0.3] times values
+    set a [lindex [settle::judge $times $values 1e-6 10e-6 0.9 1 0.001 0.01] 0]
+    lassign [exponential 200e-9 0.3] times values
+    set b [lindex [settle::judge $times $values 1e-6 10e-6 0.9 1 0.001 0.01] 0]
+    expr {abs($b/$a - 2.0) < 0.02}
+} -result 1
+
+test judge-dead {a node that should move but stays put fails} -body {
+    lassign [exponential 100e-9 0.0] times values
+    settle::judge $times $values 1e-6 10e-6 0.6 1 0.001 0.01
+} -returnCodes error -match glob -result {moves 0.0000 V, less than 0.1 V}
+
+test judge-held {a held node is not required to move} -body {
+    lassign [exponential 100e-9 0.0] times values
+    lindex [settle::judge $times $values 1e-6 10e-6 0.6 0 0.001 0.01] 0
+} -result 0.0
+
+test judge-railed {a node clipped at a rail short of equation 1a fails} -body {
+    lassign [exponential 100e-9 0.6] times values
+    set values [lmap v $values {expr {min($v, 1.1)}}]
+    settle::judge $times $values 1e-6 10e-6 1.2 1 0.001 0.01
+} -returnCodes error -match glob -result {ends at 1.1000 V, equation 1a gives 1.2000 V}
+
+test judge-swapped-edge {a window taken from the step's end sees no move and fails} -body {
+    lassign [exponential 100e-9 0.3] times values
+    settle::judge $times $values 3e-6 10e-6 0.9 1 0.001 0.01
+} -returnCodes error -match glob -result {moves * less than 0.1 V}
+
+test judge-reversed {a window that ends before it starts fails} -body {
+    lassign [exponential 100e-9 0.3] times values
+    settle::judge $times $values 10e-6 1e-6 0.9 1 0.001 0.01
+} -returnCodes error -match glob -result {*holds no samples}
+
+test judge-garbled {a value that is no number fails} -body {
+    settle::judge {0 1e-6 2e-6} {0.6 x 0.9} 0 2e-6 0.9 1 0.001 0.01
+} -returnCodes error -match glob -result {*no number}
+
 cleanupTests
