@@ -15,6 +15,8 @@
 set xtrtol=7
 run
 .include checks.inc
-meas tran rect_end find ota_e at=95u
+meas tran rect_1 find ota_e at=47.48u
+meas tran rect_2 find ota_e at=71.48u
+meas tran rect_3 find ota_e at=95.47u
 .endc
 .end

@@ -15,3 +15,7 @@ slot and clear change only at seq_clk, while every gated phase is low, so no out
 ## 2. Results
 
 In bench/clocks.sp the delay from seq_clk through slot_seq and slot_drv to s_we is 0.86 ns at tt, 1.43 ns at ss_cold and 0.58 ns at ff_hot. s_we rises in 0.76 ns (10 to 90%) at tt and 1.22 ns at ss_cold.
+
+## 3. Leaner driver tried
+
+A driver with one stage less was tried: each NAND2 of a phase with a complement (sg13g2_nand2_2) drove the complement output and an sg13g2_inv_4 for the true output, with no sg13g2_buf_4. In the clocks bench it held every boundary step at 26 ns or more at tt and 32 ns at ss_cold, with seq_clk to s_we at 2.45 ns (tt) and 4.32 ns (ss_cold), inside a third of the step. In the whole circuit, however, gmin and source stepping both failed and the transient operating point ended in a singular matrix at bias_gen's vtop and NaN at every node, at tt. The same deck with this driver and the older clk_gen failed alike, and with the present driver and the new clk_gen it converged by dynamic gmin stepping (runs of the tone preset with the transient cut to 0.3 us). The cause inside the operating point was not found, so the driver keeps its sg13g2_buf_4 complements.
