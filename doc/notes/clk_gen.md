@@ -2,27 +2,27 @@
 
 ## 1. Design
 
-clk_gen derives every phase of the master period from delayed copies of clk. A buffered copy d0 feeds a line of nine equal taps d1 to d9. Each tap is a long-channel inverter (PMOS 0.3/4 um, NMOS 0.3/13 um) that charges a 0.15 pF cap_cmim, followed by an sg13g2_inv_1 that restores the edge. The rising edge of a tap is set by the weak NMOS and forms one step of the slot boundary. The falling edge is set by the PMOS and forms one step of the mid-period. The boundary step is 32 ns at ff_hot and 41 ns at ss_cold.
+clk_gen derives every phase of the master period from delayed copies of clk. A buffered copy d0 feeds a line of nine taps d1 to d9. Each tap is a long-channel inverter (PMOS 0.3/4 um, NMOS 0.3/13 um) that charges a cap_cmim of 8.5 by 8.5 um, followed by an sg13g2_inv_1 that restores the edge. The rising edge of a tap is set by the weak NMOS and forms one step of the slot boundary, 26 ns at tt. At mid-period only d0, d1 and d2 need to fall in turn, so taps d4 to d9 are pulled up together by a 1/0.13 um PMOS as d2 falls, over their weak NMOS. This takes six rippling edges out of every period.
 
-Each output is decoded from two taps by one standard cell and driven by an inverter, and its complement comes from a second inverter chain one small stage later. The decode is listed in the following table.
+Each output is decoded from two or three taps by one standard cell and driven by inverters. Because the taps d3 to d9 fall together, every window that closes on one of them is also gated by d2, which falls first, so no window can glitch at mid-period. The decode is listed in the following table.
 
 | Output | Logic | Boundary (clk rises) | Mid-period (clk falls) |
 |---|---|---|---|
 | p2e | NOR(d0, d2) | falls at d0 | rises at d2 |
 | p2 | NOR(d1, d2) | falls at d1 | rises at d2 |
 | strobe | d2 AND NOT d8 | high from d2 to d8 | low |
-| wee | NOT(d3 AND NOT d8) | low from d3 to d8 | high |
-| we | NOT(d4 AND NOT d8) | low from d4 to d8 | high |
-| rs | d5 AND NOT d7 | high from d5 to d7 | low |
-| seq_clk | d6 | rises at d6 | falls at d6 |
+| wee | NAND(d2, d3, NOT d8) | low from d3 to d8 | high |
+| we | NAND(d2, d4, NOT d8) | low from d4 to d8 | high |
+| rs | d2 AND d5 AND NOT d7 | high from d5 to d7 | low |
+| seq_clk | d6 | rises at d6 | falls with d4 to d9 |
 | p1e | d0 AND d9 | rises at d9 | falls at d0 |
 | p1 | d1 AND d9 | rises at d9 | falls at d1 |
 
-A window of the form da AND NOT db with a < b can only open on the rising edge of clk, because on the falling edge da falls first. The start-up state with clk low is the mid-period state, so the cell needs no reset.
+The start-up state with clk low is the mid-period state, so the cell needs no reset.
 
 ## 2. Drive
 
-The drivers are sized for the loads in the following table.
+The drivers are sized for the loads in the following table. The complements of p2 and p2e come straight from the NOR's inverter, one stage earlier than before.
 
 | Outputs | Load | Driver |
 |---|---|---|
@@ -30,31 +30,32 @@ The drivers are sized for the loads in the following table.
 | rs rsb | 0.3 pF, reset switches of four OTAs | inv_8 |
 | we web wee weeb | four slot_drv inputs | inv_4 |
 | strobe | 0.1 pF, StrongARM | inv_4 |
-| seq_clk | slot_seq clock pins | inv_4 |
+| seq_clk | sequencer clock | inv_4 |
 
 ## 3. Results
 
-bench/clocks.sp runs clk_gen with slot_seq, four slot_drv with 0.5 pF on every output and the phase loads above, from a clk source of 1 kohm with 3 ns edges. A fifth slot_drv with we held high follows slot_1 and gives the delay from seq_clk to s_we. The boundary is measured one period after rst_n is released. The results are listed in the following table (signoff sim with --corner tt, ss_cold and ff_hot).
+bench/clocks.sp runs clk_gen with the co-simulated slot_seq, four slot_drv with 0.5 pF on every output and the phase loads above, from a clk source of 1 kohm with 3 ns edges. A fifth slot_drv with we held high follows slot_0 and gives the delay from seq_clk to s_we. The boundary is measured one period after the first. The results are listed in the following table (signoff sim signoff/hunvox.toml clocks with --corner tt, ss_cold and ff_hot).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gap_p2e_p2_ns | 33.6 | 41.7 | 32.2 |
-| gap_p2_strobe_ns | 34.0 | 41.5 | 33.2 |
-| gap_strobe_wee_ns | 34.1 | 41.7 | 33.2 |
-| gap_wee_we_ns | 34.3 | 42.0 | 33.4 |
-| gap_we_rs_ns | 34.9 | 43.1 | 33.8 |
-| gap_rs_seq_ns | 33.7 | 41.1 | 32.9 |
-| gap_seq_rs_ns | 34.4 | 42.1 | 33.5 |
-| gap_rs_we_ns | 34.3 | 42.2 | 33.4 |
-| gap_we_p1_ns | 34.0 | 40.9 | 33.3 |
-| gap_mid_p1e_p1_ns | 48.6 | 66.7 | 40.3 |
-| gap_mid_p1_p2_ns | 48.9 | 66.2 | 41.3 |
-| gap_min_ns | 33.6 | 40.9 | 32.2 |
-| strobe_high_ns | 206 | 252 | 200 |
-| boundary_ns (p2e falls to p1 rises) | 307 | 376 | 299 |
-| seq_delay_ns (seq_clk to s_we) | 0.86 | 1.43 | 0.58 |
-| gap_over_delay | 39 | 29 | 55 |
-| p1_rise_ns (10 to 90%) | 1.20 | 1.87 | 0.85 |
-| power_uw (one period, with slot_seq and slot_drv) | 2.3 | 1.9 | 5.8 |
+| gap_p2e_p2_ns | 26.7 | 33.1 | 25.7 |
+| gap_p2_strobe_ns | 26.1 | 31.6 | 25.8 |
+| gap_strobe_wee_ns | 26.9 | 33.1 | 26.2 |
+| gap_wee_we_ns | 27.0 | 33.0 | 26.4 |
+| gap_we_rs_ns | 27.4 | 33.6 | 26.7 |
+| gap_rs_seq_ns | 26.3 | 31.9 | 25.9 |
+| gap_seq_rs_ns | 27.2 | 33.2 | 26.5 |
+| gap_rs_we_ns | 27.0 | 33.2 | 26.4 |
+| gap_we_p1_ns | 26.6 | 31.8 | 26.2 |
+| gap_mid_p1e_p1_ns | 38.7 | 52.7 | 32.4 |
+| gap_mid_p1_p2_ns | 40.3 | 55.1 | 34.0 |
+| gap_min_ns | 26.1 | 31.6 | 25.7 |
+| rs_high_ns | 53.5 | 65.1 | 52.4 |
+| strobe_high_ns | 162 | 198 | 158 |
+| boundary_ns (p2e falls to p1 rises) | 241 | 294 | 236 |
+| seq_delay_ns (seq_clk to s_we) | 0.85 | 1.28 | 0.65 |
+| gap_over_delay | 30.6 | 24.6 | 39.8 |
+| p1_rise_ns (10 to 90%) | 1.19 | 1.87 | 0.83 |
+| power_uw (one period, with slot_drv) | 2.12 | 1.77 | 4.93 |
 
-Every step is 20 ns or more and at least three times seq_delay_ns at every corner.
+Every step is 20 ns or more and at least three times seq_delay_ns at every corner. The previous line of nine rippling taps on 10 um capacitors gave 32 to 42 ns steps.
