@@ -8,6 +8,7 @@
 .include ../spice/hunvox.spice
 .include slot_seq_preset.inc
 .include sources.inc
+.include nodeset.inc
 
 Xdut vdd 0 clk rst_n vinp vinn rectp rectn out_slot_0 out_slot_1 out_valid hunvox
 

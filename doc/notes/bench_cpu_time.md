@@ -2,12 +2,21 @@
 
 ## 1. Failure
 
-The plan sized the transistor benches at 5 to 15 CPU seconds per master period for the whole circuit. The runs took about 90 CPU seconds per master period at tt with eight runs sharing the eight cores (the CI run's power bench: 8 periods and the operating point in about 13 CPU minutes; an earlier run of it under heavier load took 19.6), and the biquad 1 deck (bench/biquad1.inc) was not much cheaper. At that rate the ten-frame burst (41 periods) costs about 70 CPU minutes a corner, the ring-down over 100 periods about 2 to 3 CPU hours a corner, and psrr's 16 seeds of 30 periods about 8 CPU hours.
+The plan sets 10 CPU seconds per whole-circuit master period at tt. The first circuit took 45 to 53 s on an idle core and about 90 s with eight runs sharing the cores, so the ten-frame burst (41 periods) and the 20-period tone did not fit CI.
 
-## 2. Cause
+## 2. Measurements
 
-The deck holds about 2,050 PSP transistors and 666 cap_cmim units, so one Newton iteration costs about 20 ms in the compiled PSP model. The timing section (clk_gen, four slot_drv and slot_seq on standard cells) holds more than half of the transistors and sets most of the time points, because every clock edge ripples through its delay taps, decoders and drivers. A transient of the timing section and bias alone needed about 6,000 Newton iterations per master period, and leaving out the four slot drivers cut its time by half.
+bench/cpu_whole.sp runs the whole circuit on the settled tone preset for four master periods and prints ngspice's rusage. Every run below was made with `signoff sim signoff/hunvox.toml cpu_whole --corner tt` (the solver trials from copies of its assembled deck with one .options line added) while three to six other ngspice runs shared the eight cores, so the CPU seconds are higher than on an idle core.
 
-## 3. Fix so far
+| Deck | Solver | Operating point | Transient CPU s per period | Newton iterations per period | Accepted / rejected points per period | End |
+|---|---|---|---|---|---|---|
+| first clk_gen and slot_drv, sequencer co-simulated | gear, reltol 1e-4, xtrtol 7 | transient fallback, 233 s | 112 | 7,750 | 1,507 / 641 | runs through |
+| new clk_gen, first slot_drv, co-simulated | gear, reltol 1e-4, xtrtol 7 | dynamic gmin, 102 s | 107 | 6,574 | 1,346 / 506 | runs through |
+| as above | chgtol 1e-12 | dynamic gmin | | | | timestep too small at 60.005 us (boundary, p2 falling) |
+| as above | chgtol 1e-12, reltol 5e-4 | dynamic gmin | | | | timestep too small at 36.229 us (p1 rising) |
 
-CI runs the benches of 20 periods or fewer (tone, power, memory, settle, and the block benches). The rows function, resonance and psrr keep their benches, which run by make long as long_burst, long_ringdown and long_psrr, and the rows stay in signoff/pending until CI can afford them. The timing section can be made cheaper (custom slot drivers with fewer stages, fewer delay taps), which is the next step for these rows.
+The new clk_gen, whose taps d4 to d9 fall together at mid-period, took 15% of the Newton iterations out. Both looser settings stopped at a clock edge within two periods with 'timestep too small' (step 1.25e-19 s, cause unrecorded), so neither is kept, and the benches run at gear with reltol 1e-4.
+
+## 3. Still open
+
+A whole period costs about ten times the budget. The stops under chgtol 1e-12 come at clock edges with a step far below any device time constant, which points at a breakpoint set by an event bridge just after the present time rather than at a circuit node; that is the next thing to try, with longer bridge delays, before the looser settings are tried again.

@@ -17,3 +17,7 @@ Every whole-circuit bench includes a preset file (scripts/stimulus.tcl) that giv
 ## 4. Still open
 
 The transient still stops at some edges: tone and burst at tt at 311.98 us (master period 13), memory at ss_cold at 48.4 us, the biquad 1 ring-down at tt at 84.3 us. The tone bench therefore ends at 13 master periods, which holds every sample that its figure needs. An .ic on the cmfb_sc control nodes at an estimate of their level made the transient stop sooner, and was dropped, so the common mode takes the first master periods to settle. The root cause is not found. The long-channel delay taps of clk_gen (NMOS 0.3/13 um) and the flip-flops of slot_seq are the nodes named most often.
+
+## 5. Operating point with the co-simulated sequencer
+
+With the sequencer co-simulated, the tone preset's operating point converged by dynamic gmin stepping at tt, but the settle and memory presets did not: dynamic and true gmin stepping and source stepping failed, and the transient operating point ended in a singular matrix at bias_gen's vtop and NaN at every node. bench/nodeset.inc now gives every node of the front end a starting guess from the tone preset's solution at tt, scaled with vdd (scripts/nodeset.tcl, written from the cpu_whole run). With it the settle preset's operating point converged by dynamic gmin stepping at tt (a copy of the settle deck cut to 0.3 us). The guesses name nodes of the present netlists, and ngspice ignores those that no longer exist, so they are written again after a change of a block.
