@@ -17,7 +17,7 @@
 .tran 0.1u {3.5*period}
 
 * Channel 23's four OTA outputs late in p2 of its period, and the least
-* summing-node voltage over that period
+* summing-node voltage over that period, read from the log by the post
 .control
 set xtrtol=7
 run
@@ -38,20 +38,5 @@ meas tran l5 min v(xdut.xbq2.dsp) from=59.9808u to=83.9731u
 meas tran l6 min v(xdut.xbq2.dsn) from=59.9808u to=83.9731u
 meas tran l7 min v(xdut.xbq2.bsp) from=59.9808u to=83.9731u
 meas tran l8 min v(xdut.xbq2.bsn) from=59.9808u to=83.9731u
-let b = bp - bn
-let d = dp - dn
-let a = ap - an
-let c = cp - cn
-let lows = vector(8)
-let lows[0] = l1
-let lows[1] = l2
-let lows[2] = l3
-let lows[3] = l4
-let lows[4] = l5
-let lows[5] = l6
-let lows[6] = l7
-let lows[7] = l8
-let low = vecmin(lows)
-echo "$&b $&d $&a $&c $&low" > memory_row.txt
 .endc
 .end

@@ -202,48 +202,34 @@ proc post::memory_rerun {folder level} {
     if {$status && ![string match "*child process exited abnormally*" $message]} {
         error "level $level: $message"
     }
-    foreach name {events.vcd memory_row.txt} {
-        file rename -force [file join $folder $name] [file join $folder [file rootname $name]_$level[file extension $name]]
-    }
+    file rename -force [file join $folder events.vcd] [file join $folder events_$level.vcd]
 }
 
+# Channel 23's four OTA outputs late in its period and the least summing
+# node voltage, from the meas lines of one run's log
 proc post::memory_row {path level} {
     if {![file readable $path]} {
-        error "no table $path"
+        error "no run log $path"
     }
-    set handle [open $path r]
-    set line [string trim [read $handle]]
-    close $handle
-    if {[llength $line] != 5} {
-        error "$path: '$line' has [llength $line] columns, not 5"
-    }
-    foreach value $line {
-        if {![string is double -strict $value]} {
-            error "$path: '$value' is no number"
+    set values [log_values $path]
+    set row [list $level]
+    foreach pair {{bp bn} {dp dn} {ap an} {cp cn}} {
+        foreach name $pair {
+            if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+                error "$path: no number for $name"
+            }
         }
+        lassign $pair plus minus
+        lappend row [expr {[dict get $values $plus] - [dict get $values $minus]}]
     }
-    linsert $line 0 $level
-}
-
-# Channel 23's states after channel 12 at +-level: half the change between
-# the signs, as a share of full scale, worst of the four OTAs
-proc post::memory_share {rows plus minus} {
-    foreach row $rows {
-        set by([format %g [lindex $row 0]]) [lrange $row 1 4]
+    set lows {}
+    foreach name {l1 l2 l3 l4 l5 l6 l7 l8} {
+        if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+            error "$path: no number for $name"
+        }
+        lappend lows [dict get $values $name]
     }
-    set plus [format %g $plus]
-    set minus [format %g $minus]
-    if {![info exists by($plus)] || ![info exists by($minus)]} {
-        error "no runs at levels $plus and $minus"
-    }
-    set worst 0.0
-    foreach high $by($plus) low $by($minus) {
-        set worst [expr {max($worst, abs($high - $low)/2.0)}]
-    }
-    if {$worst == 0} {
-        error "channel 23 did not move at all, which no circuit gives"
-    }
-    expr {20*log10($worst/$stimulus::full_scale)}
+    lappend row [tcl::mathfunc::min {*}$lows]
 }
 
 # Full scale in both signs, then twice full scale as the deliberate overload
@@ -257,16 +243,14 @@ proc post::memory {folder} {
         if {$level == $full} {
             set log run.log
             set record events.vcd
-            set row memory_row.txt
         } else {
             memory_rerun $folder $level
             set log run_$level.log
             set record events_$level.vcd
-            set row memory_row_$level.txt
         }
         puts "level $level:"
         set peaks [checks memory $folder [dict get $periods memory] [list level $level] $log $record]
-        lappend rows [memory_row [file join $folder $row] $level]
+        lappend rows [memory_row [file join $folder $log] $level]
     }
     puts [format "crosstalk_db = %.3f" [memory_share $rows $full -$full]]
     puts [format "overload_db = %.3f (deliberate overload, channel 12 at twice full scale)" \
@@ -390,6 +374,8 @@ proc post::settle {folder {level 0.5}} {
             $node $use [expr {$time*1e6}] $final $wanted $move]
         set worst [expr {max($worst, $time)}]
     }
+    # the slowest judged node is printed for the record before a failure
+    puts [format "settle_judged_us = %.4f" [expr {$worst*1e6}]]
     if {[llength $failures] > 0} {
         error "[llength $failures] nodes fail: [join $failures {; }]"
     }

@@ -24,33 +24,52 @@ test missing-level {a missing sign fails} -body {
     post::memory_share {{0.5 0.004 0 0 0 0.3}} 0.5 -0.5
 } -returnCodes error -match glob -result {no runs*}
 
-test row {a run's row gets its level in front} -setup {
-    set path [makeFile "0.004 0 0 0 0.3\n" row.txt]
-} -body {
-    post::memory_row $path -0.5
-} -cleanup {
-    removeFile row.txt
-} -result {-0.5 0.004 0 0 0 0.3}
+set log {
+bp                  =  6.001234e-01
+bn                  =  6.000234e-01
+dp                  =  6.0e-01
+dn                  =  6.0e-01
+ap                  =  6.0e-01
+an                  =  6.002e-01
+cp                  =  6.0e-01
+cn                  =  6.0e-01
+l1                  =  2.9e-01
+l2                  =  2.8e-01
+l3                  =  3.0e-01
+l4                  =  3.0e-01
+l5                  =  3.0e-01
+l6                  =  2.75e-01
+l7                  =  3.0e-01
+l8                  =  3.0e-01
+}
 
-test garbled {a garbled row fails} -setup {
-    set path [makeFile "0.004 x 0 0 0.3\n" row.txt]
+test row {a run's row holds the differential outputs and the least summing node} -setup {
+    set path [makeFile $log run.log]
+} -body {
+    lmap v [post::memory_row $path -0.5] {format %.6g $v}
+} -cleanup {
+    removeFile run.log
+} -result {-0.5 0.0001 0 -0.0002 0 0.275}
+
+test garbled {a meas that failed fails} -setup {
+    set path [makeFile [string map {"6.0e-01\ncp" "failed\ncp"} [string map {"an                  =  6.002e-01" "an                  =  failed"} $log]] run.log]
 } -body {
     post::memory_row $path 0.5
 } -cleanup {
-    removeFile row.txt
-} -returnCodes error -match glob -result {*no number*}
+    removeFile run.log
+} -returnCodes error -match glob -result {*no number for an}
 
-test short-row {a row with a column missing fails} -setup {
-    set path [makeFile "0.004 0 0 0.3\n" row.txt]
+test short-row {a log without one summing node fails} -setup {
+    set path [makeFile [string map {"l8                  =  3.0e-01" ""} $log] run.log]
 } -body {
     post::memory_row $path 0.5
 } -cleanup {
-    removeFile row.txt
-} -returnCodes error -match glob -result {*not 5}
+    removeFile run.log
+} -returnCodes error -match glob -result {*no number for l8}
 
-test missing-file {a missing row fails} -body {
-    post::memory_row /nonexistent/memory_row.txt 0.5
-} -returnCodes error -match glob -result {no table*}
+test missing-file {a missing log fails} -body {
+    post::memory_row /nonexistent/run.log 0.5
+} -returnCodes error -match glob -result {no run log*}
 
 test missing-deck {a rerun without the deck fails} -body {
     post::memory_rerun /nonexistent -0.5
