@@ -16,20 +16,17 @@
 +     v(xdut.xbq2.dsp) v(xdut.xbq2.dsn) v(xdut.xbq2.bsp) v(xdut.xbq2.bsn)
 .tran 0.1u {3.5*period}
 
-* Channel 23's four OTA outputs late in p2 of its period, and the least
-* summing-node voltage over that period, read from the log by the post
+* Channel 23's four OTA outputs late in p2 of its period, as differences
+* formed before meas prints them to seven digits, and the least summing-node
+* voltage over that period, read from the log by the post
 .control
 set xtrtol=7
 run
 .include checks.inc
-meas tran bp find v(xdut.b1p) at=83.4731u
-meas tran bn find v(xdut.b1n) at=83.4731u
-meas tran dp find v(xdut.b2p) at=83.4731u
-meas tran dn find v(xdut.b2n) at=83.4731u
-meas tran ap find v(xdut.xbq1.dop) at=83.4731u
-meas tran an find v(xdut.xbq1.don) at=83.4731u
-meas tran cp find v(xdut.xbq2.dop) at=83.4731u
-meas tran cn find v(xdut.xbq2.don) at=83.4731u
+meas tran ota_b_end find ota_b at=83.4731u
+meas tran ota_d_end find ota_d at=83.4731u
+meas tran ota_a_end find ota_a at=83.4731u
+meas tran ota_c_end find ota_c at=83.4731u
 meas tran l1 min v(xdut.xbq1.dsp) from=59.9808u to=83.9731u
 meas tran l2 min v(xdut.xbq1.dsn) from=59.9808u to=83.9731u
 meas tran l3 min v(xdut.xbq1.bsp) from=59.9808u to=83.9731u

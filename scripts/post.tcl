@@ -213,14 +213,11 @@ proc post::memory_row {path level} {
     }
     set values [log_values $path]
     set row [list $level]
-    foreach pair {{bp bn} {dp dn} {ap an} {cp cn}} {
-        foreach name $pair {
-            if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
-                error "$path: no number for $name"
-            }
+    foreach name {ota_b_end ota_d_end ota_a_end ota_c_end} {
+        if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+            error "$path: no number for $name"
         }
-        lassign $pair plus minus
-        lappend row [expr {[dict get $values $plus] - [dict get $values $minus]}]
+        lappend row [dict get $values $name]
     }
     set lows {}
     foreach name {l1 l2 l3 l4 l5 l6 l7 l8} {
@@ -238,11 +235,14 @@ proc post::memory {folder} {
     set full $stimulus::full_scale
     set rows {}
     set peaks {}
+    if {[file exists [file join $folder events.vcd]]} {
+        file copy -force [file join $folder events.vcd] [file join $folder events_$full.vcd]
+    }
     foreach level [list $full -$full [expr {2*$full}] [expr {-2*$full}]] {
         set level [format %g $level]
         if {$level == $full} {
             set log run.log
-            set record events.vcd
+            set record events_$full.vcd
         } else {
             memory_rerun $folder $level
             set log run_$level.log
@@ -251,8 +251,12 @@ proc post::memory {folder} {
         puts "level $level:"
         set peaks [checks memory $folder [dict get $periods memory] [list level $level] $log $record]
         lappend rows [memory_row [file join $folder $log] $level]
+
+        # the row's figure before the overload runs, which may fail alone
+        if {[llength $rows] == 2} {
+            puts [format "crosstalk_db = %.3f" [memory_share $rows $full -$full]]
+        }
     }
-    puts [format "crosstalk_db = %.3f" [memory_share $rows $full -$full]]
     puts [format "overload_db = %.3f (deliberate overload, channel 12 at twice full scale)" \
         [memory_share $rows [expr {2*$full}] [expr {-2*$full}]]]
     set least [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 5}]]

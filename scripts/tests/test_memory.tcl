@@ -25,14 +25,10 @@ test missing-level {a missing sign fails} -body {
 } -returnCodes error -match glob -result {no runs*}
 
 set log {
-bp                  =  6.001234e-01
-bn                  =  6.000234e-01
-dp                  =  6.0e-01
-dn                  =  6.0e-01
-ap                  =  6.0e-01
-an                  =  6.002e-01
-cp                  =  6.0e-01
-cn                  =  6.0e-01
+ota_b_end           =  1.0e-04
+ota_d_end           =  0.0e+00
+ota_a_end           =  -2.0e-04
+ota_c_end           =  0.0e+00
 l1                  =  2.9e-01
 l2                  =  2.8e-01
 l3                  =  3.0e-01
@@ -52,12 +48,12 @@ test row {a run's row holds the differential outputs and the least summing node}
 } -result {-0.5 0.0001 0 -0.0002 0 0.275}
 
 test garbled {a meas that failed fails} -setup {
-    set path [makeFile [string map {"6.0e-01\ncp" "failed\ncp"} [string map {"an                  =  6.002e-01" "an                  =  failed"} $log]] run.log]
+    set path [makeFile [string map {"ota_a_end           =  -2.0e-04" "ota_a_end           =  failed"} $log] run.log]
 } -body {
     post::memory_row $path 0.5
 } -cleanup {
     removeFile run.log
-} -returnCodes error -match glob -result {*no number for an}
+} -returnCodes error -match glob -result {*no number for ota_a_end}
 
 test short-row {a log without one summing node fails} -setup {
     set path [makeFile [string map {"l8                  =  3.0e-01" ""} $log] run.log]

@@ -11,6 +11,10 @@ The design follows the plan's blocks, phases and boundary order. It departs from
 | Reset switches of U, A, J and F | gated by slot and phase | driven by the ungated phases | every slot's empty capacitors are reset in every period, which needs no slot bit, and only switches that reach shared nodes are slot-gated |
 | Unit capacitor | 0.5 pF or more | 1 pF (25.77 um square) | halves the number of units (658 in both biquads) for simulation and extraction, with 0.04% matching per unit |
 | J of biquad 2 | sampled | connected straight from ota b's held output in p1 | ota b holds the slot's output through p1, so J2 needs no sampling phase, and its delay is the z^-1 of equation 1a |
+| slot_drv stages | fewer stages | the buffered complements are kept | a driver without sg13g2_buf_4 held the boundary order, but the whole circuit's operating point failed with it (doc/notes/slot_drv.md) |
+| Whole-circuit presets of memory and settle | every state of a slot at one level | each slot's state at the peak of its own full-scale in-band tone, scaled by the deck's level | the same level on every state drove ota c and ota d past full scale |
+
+The whole-circuit benches and the clocks bench co-simulate slot_seq from its synthesised gate netlist on the kit's cell models, as planned (doc/notes/sequencer_cosimulation.md).
 
 ## 2. Coefficients
 
