@@ -37,27 +37,25 @@ The following table gives each row's worst figure. "CI run" is `bash .ci/run` in
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_typical | >= 20 dB | 61.7 dB (channel 12 227.5 mV, largest other slot 0.19 mV) | tt | schematic | sim at 4234250 (13 master periods). The CI run's 14-period deck stopped at 312 us after its last sample, and the post on its data gave 44.4 dB |
-| power | <= 250 uW | 103.9 uW | tt | schematic | CI run |
+| function_typical | >= 20 dB | not measured with the co-simulated sequencer and the 21-period deck; the earlier 13-period deck gave 61.7 dB on signed means, which review finding W9 set aside | tt | schematic | tone bench not run yet on this commit (about 45 CPU minutes) |
+| power | <= 250 uW | not measured on this commit; 103.9 uW with the earlier timing section | tt | schematic | CI run at 44920d6 |
 | threshold | <= 12 mV | 3.875 mV worst of 16 seeds (StrongARM offset 3.878 mV) | tt | schematic | CI run |
-| settling | <= 6 us | 2.58 us, 5.42 us, 11.77 us (missed) | tt, ff_hot, ss_cold | schematic | CI run waveforms with the corrected post (tt, ff_hot), sim at 4234250 (ss_cold) |
+| settling | <= 6 us | not measured: at tt every node settled to 0.1% of its own final value within 3.00 us, but ota c's p2 value is -0.1845 V against -0.1880 V from equation 1a (1.9%, limit 1%), so the measure fails | tt | schematic | sim settle tt |
 | stability_diff | >= 60 deg | 84.0, 86.9, 82.5 deg | tt, ss_cold, ff_hot | schematic | CI run |
 | stability_cm | >= 45 deg | 84.0, 77.0, 83.4 deg | tt, ss_cold, ff_hot | schematic | CI run |
 | startup | <= 100 us | 59.2, 47.8, 59.2 us (1 us ramp); 0, 0.24, 0 us (1 ms ramp) | tt, ss_cold, ff_hot | schematic | CI run |
 | logic_bench | 0 | 0 failures of 475 checks | RTL | Icarus | CI run |
 | logic_reset | 0 | 0 unknown outputs in 1130 samples | RTL | Icarus | CI run |
-| memory | <= -40 dB | not measured; partial at tt: after channel 12 at -0.5 V channel 23's states are 4.9 uV at most (-100 dB of full scale before offsets are removed), after +1 V 2.9 mV (-45 dB), and the +0.5 V run stopped at 72 us | tt | schematic | sim memory tt at 158ae15; at ss_cold the transient stops 48 us in |
-| function | <= 5 % | not measured | all | schematic | long_burst stops at 312 us at tt, not run in CI |
+| memory | <= -40 dB | not measured: the runs at channel 12 +-full scale left channel 23's four OTA outputs within 0.1 uV of each other (the print step of that run, below -134 dB), and the overload runs at twice full scale found no operating point | tt | schematic | sim memory tt |
+| function | <= 5 % | not measured | all | schematic | burst (41 periods, about 80 CPU minutes a corner) not run yet on this commit |
 | resonance | <= 2 % | not measured | all | schematic | long_ringdown stops at 84 us at tt, not run in CI |
 | psrr | >= 36 dB | not measured | tt, 16 seeds | schematic (extracted wanted) | long_psrr not run |
 | offset, range, agreement | model rows | not built | | model | |
 | flow_drc, flow_setup, flow_hold | flow rows | not built | | | |
 
-A whole-circuit master period costs about 90 CPU seconds at tt with eight runs sharing the eight cores (power bench, 8 periods and the operating point in about 13 CPU minutes), and the biquad 1 deck ran its operating point and 3.5 periods in 6 wall minutes with nine to ten runs on the eight cores. The plan had assumed 5 to 15 seconds, so the benches of 41 periods and more run outside CI (doc/notes/bench_cpu_time.md).
+Every whole-circuit bench co-simulates the sequencer in Icarus and checks its own run: the slot bus, clear and the rectifier latch against their clocks, and every preset B and D after the first period (doc/notes/sequencer_cosimulation.md). A whole-circuit master period costs about 107 CPU seconds at tt with three to six other runs sharing the eight cores (6,574 Newton iterations, 1,346 accepted and 506 rejected time points a period, `signoff sim signoff/hunvox.toml cpu_whole --corner tt`), against a budget of 10 s on an idle core. Both looser solver settings tried stopped at a clock edge, so none is taken (doc/notes/bench_cpu_time.md).
 
-The rectified output of that tone run is plotted below against time (made by `tclsh scripts/post.tcl report`, which `make run` calls). Channel 12 gives one pulse a frame, and the other three slots stay near zero.
-
-![Rectified samples of the four slots on a 1365 Hz tone](doc/img/tone.png)
+`make run` draws the tone bench's rectified output and each slot's samples with gnuplot into `build/run/tone.png`. The earlier plot, drawn without axes, is withdrawn.
 
 ## 3. Use
 
@@ -68,7 +66,7 @@ make run
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. It also needs ngspice, xschem, Yosys, Icarus Verilog and Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that it uses and runs `make test`.
+The project needs `signoff`, the sign-off command installed on the machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. It also needs ngspice, xschem, Yosys, Icarus Verilog, gnuplot (Debian's gnuplot-nox) and Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that it uses and runs `make test`.
 
 ## 4. Tree
 
@@ -78,7 +76,7 @@ The repository holds one folder for each view, as listed in the following table.
 |---|---|
 | xschem | leaf cells and their symbols: ota_fc, cmfb_sc, bias_gen, clk_gen, slot_drv, sw_tg, sw_n, strongarm |
 | spice | levels above the leaf cells: slot arrays, biquads, sign stage, top level |
-| rtl | slot_seq in SystemVerilog with its self-checking bench and reset test |
+| rtl | slot_seq in SystemVerilog with its self-checking bench and reset test, and the bench-only wrapper that starts its co-simulation in slot 3 |
 | flow | synthesis of slot_seq to sg13g2 standard cells |
 | bench | one ngspice deck for each row, and the clock bench |
 | scripts | Tcl measurements and references, with their tests in scripts/tests |
