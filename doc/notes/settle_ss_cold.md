@@ -1,4 +1,4 @@
-# Settling at ss_cold
+# Settling at the corners
 
 ## 1. Failure
 
@@ -11,3 +11,7 @@ Not found yet. Zero states in channel 23's period look like a closed window or a
 ## 3. Measurement fix on the way
 
 The first settle figures were the whole window (11.9 us) at every corner, because the window ended 20 ns before p1 or p2 fell, after the early phase had already opened the summing-side switch, and because a held node's step was taken as its change over the window. Each window now ends 60 ns before its phase falls, and the step is the node's largest excursion from its final value, so a held node that a switch disturbs is judged on that disturbance.
+
+## 4. With the co-simulated sequencer
+
+The settle bench now starts the co-simulated sequencer in slot 3 and presets channel 12 and channel 23 at the peaks of their own full-scale tones, with opposite signs, and scripts/post.tcl settle holds each node's final value to equation 1a within 1%. At tt every node settled to 0.1% of its own final value within 3.00 us, and the measure failed only on ota c's p2 value, -0.1845 V against -0.1880 V (1.9%): ota d's p1 update ends 1.6 mV short (0.3491 V against 0.3507 V), and channel 23's U2 of 1.87 carries that into ota c. At ff_hot the run check failed on the rectifier latch (doc/notes/rectifier_latch_ff_hot.md). The ss_cold run found its operating point only by ngspice's transient fallback and had not ended when this note was written.
