@@ -40,7 +40,7 @@ The following table gives each row's worst figure. "CI run" is `bash .ci/run` in
 | function_typical | >= 20 dB | not measured with the co-simulated sequencer and the 21-period deck; the earlier 13-period deck gave 61.7 dB on signed means, which review finding W9 set aside | tt | schematic | tone bench not run yet on this commit (about 45 CPU minutes) |
 | power | <= 250 uW | not measured on this commit; 103.9 uW with the earlier timing section | tt | schematic | CI run at 44920d6 |
 | threshold | <= 12 mV | 3.875 mV worst of 16 seeds (StrongARM offset 3.878 mV) | tt | schematic | CI run |
-| settling | <= 6 us | not measured: at tt every node settled to 0.1% of its own final value within 3.00 us, but ota c's p2 value is -0.1845 V against -0.1880 V from equation 1a (1.9%, limit 1%), so the measure fails. At ff_hot the run check failed on the rectifier latch flipping at p1 (doc/notes/rectifier_latch_ff_hot.md) | tt, ff_hot | schematic | sim settle tt, ff_hot |
+| settling | <= 6 us | not measured: at tt every node settled to 0.1% of its own final value within 3.00 us, but ota c's p2 value is -0.1845 V against -0.1880 V from equation 1a (1.9%, limit 1%), so the measure fails. At ff_hot the run check failed on the rectifier latch flipping at p1 (doc/notes/rectifier_latch_ff_hot.md), and ss_cold did not finish in 60 minutes | tt, ff_hot, ss_cold | schematic | sim settle tt, ff_hot, ss_cold |
 | stability_diff | >= 60 deg | 84.0, 86.9, 82.5 deg | tt, ss_cold, ff_hot | schematic | CI run |
 | stability_cm | >= 45 deg | 84.0, 77.0, 83.4 deg | tt, ss_cold, ff_hot | schematic | CI run |
 | startup | <= 100 us | 59.2, 47.8, 59.2 us (1 us ramp); 0, 0.24, 0 us (1 ms ramp) | tt, ss_cold, ff_hot | schematic | CI run |

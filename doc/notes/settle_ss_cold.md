@@ -14,4 +14,4 @@ The first settle figures were the whole window (11.9 us) at every corner, becaus
 
 ## 4. With the co-simulated sequencer
 
-The settle bench now starts the co-simulated sequencer in slot 3 and presets channel 12 and channel 23 at the peaks of their own full-scale tones, with opposite signs, and scripts/post.tcl settle holds each node's final value to equation 1a within 1%. At tt every node settled to 0.1% of its own final value within 3.00 us, and the measure failed only on ota c's p2 value, -0.1845 V against -0.1880 V (1.9%): ota d's p1 update ends 1.6 mV short (0.3491 V against 0.3507 V), and channel 23's U2 of 1.87 carries that into ota c. At ff_hot the run check failed on the rectifier latch (doc/notes/rectifier_latch_ff_hot.md). The ss_cold run found its operating point only by ngspice's transient fallback and had not ended when this note was written.
+The settle bench now starts the co-simulated sequencer in slot 3 and presets channel 12 and channel 23 at the peaks of their own full-scale tones, with opposite signs, and scripts/post.tcl settle holds each node's final value to equation 1a within 1%. At tt every node settled to 0.1% of its own final value within 3.00 us, and the measure failed only on ota c's p2 value, -0.1845 V against -0.1880 V (1.9%): ota d's p1 update ends 1.6 mV short (0.3491 V against 0.3507 V), and channel 23's U2 of 1.87 carries that into ota c. At ff_hot the run check failed on the rectifier latch (doc/notes/rectifier_latch_ff_hot.md). The ss_cold run found its operating point only by ngspice's transient fallback after gmin and source stepping failed, and did not finish inside the bench's 60 minutes (signoff sim signoff/hunvox.toml settle --corner ss_cold), so its settling is not known yet.
