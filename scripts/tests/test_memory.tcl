@@ -24,16 +24,51 @@ test missing-level {a missing sign fails} -body {
     post::memory_share {{0.5 0.004 0 0 0 0.3}} 0.5 -0.5
 } -returnCodes error -match glob -result {no runs*}
 
-test garbled {a garbled table fails} -setup {
-    set path [makeFile "0.5 0.004 x 0 0 0.3\n" runs.txt]
-} -body {
-    post::memory $path
-} -cleanup {
-    removeFile runs.txt
-} -returnCodes error -match glob -result {*no number*}
+set log {
+ota_b_end           =  1.0e-04
+ota_d_end           =  0.0e+00
+ota_a_end           =  -2.0e-04
+ota_c_end           =  0.0e+00
+l1                  =  2.9e-01
+l2                  =  2.8e-01
+l3                  =  3.0e-01
+l4                  =  3.0e-01
+l5                  =  3.0e-01
+l6                  =  2.75e-01
+l7                  =  3.0e-01
+l8                  =  3.0e-01
+}
 
-test missing-file {a missing table fails} -body {
-    post::memory /nonexistent/memory_runs.txt
-} -returnCodes error -match glob -result {no table*}
+test row {a run's row holds the differential outputs and the least summing node} -setup {
+    set path [makeFile $log run.log]
+} -body {
+    lmap v [post::memory_row $path -0.5] {format %.6g $v}
+} -cleanup {
+    removeFile run.log
+} -result {-0.5 0.0001 0 -0.0002 0 0.275}
+
+test garbled {a meas that failed fails} -setup {
+    set path [makeFile [string map {"ota_a_end           =  -2.0e-04" "ota_a_end           =  failed"} $log] run.log]
+} -body {
+    post::memory_row $path 0.5
+} -cleanup {
+    removeFile run.log
+} -returnCodes error -match glob -result {*no number for ota_a_end}
+
+test short-row {a log without one summing node fails} -setup {
+    set path [makeFile [string map {"l8                  =  3.0e-01" ""} $log] run.log]
+} -body {
+    post::memory_row $path 0.5
+} -cleanup {
+    removeFile run.log
+} -returnCodes error -match glob -result {*no number for l8}
+
+test missing-file {a missing log fails} -body {
+    post::memory_row /nonexistent/run.log 0.5
+} -returnCodes error -match glob -result {no run log*}
+
+test missing-deck {a rerun without the deck fails} -body {
+    post::memory_rerun /nonexistent -0.5
+} -returnCodes error -match glob -result {no deck*}
 
 cleanupTests
