@@ -101,20 +101,21 @@ run: all
 	signoff sim signoff/hunvox.toml tone --corner tt --out build/run
 	tclsh scripts/post.tcl report build/run/spec/tone/tt/tone.txt build/run/tone.png
 
-# rows whose benches are too long for CI, run at tt
+# the function row's burst, too long for CI
 long: all
+	signoff sim bench/long.toml burst --corner tt,ss_cold,ff_hot --out build/long
 
 # equation 1a on transistors: zero at DC, ratio-free offset gain (R1)
 topology: all
 	@mkdir -p build
-	signoff sim signoff/hunvox.toml topology --corner tt --out build/topology | tee build/topology.log
+	signoff sim bench/long.toml topology --corner tt --out build/topology | tee build/topology.log
 	grep -Eq 'topology_failures=0([^0-9.]|$$)' build/topology.log
 
 # CPU seconds, Newton iterations and time points per master period at tt
 cpu: all
 	signoff sim signoff/hunvox.toml cpu_block --corner tt --out build/cpu/block
 	tclsh scripts/cpu.tcl build/cpu/block/spec/cpu_block/tt
-	signoff sim signoff/hunvox.toml cpu_whole --corner tt --out build/cpu/whole
+	signoff sim bench/long.toml cpu_whole --corner tt --out build/cpu/whole
 	tclsh scripts/cpu.tcl build/cpu/whole/spec/cpu_whole/tt
 
 test: all check-arrays
