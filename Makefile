@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 PRESETS  := tone burst power ringdown memory settle psrr topology
 
-.PHONY: all netlists synth arrays check-arrays presets run long topology cpu test clean
+.PHONY: all netlists synth arrays check-arrays presets layout run long topology cpu test clean
 
 all: netlists synth presets
 
@@ -60,6 +60,29 @@ presets: $(PRESETS:%=build/preset/%.ic)
 build/preset/%.ic: scripts/stimulus.tcl scripts/reference.tcl build/netlist/slot_seq.spice
 	@mkdir -p $(@D)
 	tclsh scripts/stimulus.tcl $* build/netlist/slot_seq.spice $@
+
+# ----------------------------------------------------------------------------
+# Biquad 1 layout and its LVS netlist
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/biquad1.gds
+
+# The leaf cells' estimated wire loads are ideal capacitors, which no layout
+# can match, so the LVS netlist leaves them out. Extraction supplies them.
+build/netlist/biquad1.spice: build/netlist/ota_fc.spice build/netlist/cmfb_sc.spice \
+  build/netlist/sw_tg.spice build/netlist/sw_n.spice spice/slot_arrays.spice spice/biquad.spice
+	@mkdir -p $(@D)
+	{ echo '* biquad1 for layout versus schematic'; \
+	  cat $^ | grep -iv cparasitic | grep -v '^\.end$$'; } >$@
+
+build/gds/biquad1.gds: layout/biquad1.py build/netlist/biquad1.spice
+	@mkdir -p $(@D)
+	klayout -zz -r layout/biquad1.py -rd netlist_file=build/netlist/biquad1.spice -rd gds_file=$@ \
+	  >build/gds/biquad1.log 2>&1 || { cat build/gds/biquad1.log; exit 1; }
+	@cat build/gds/biquad1.log
 
 # ----------------------------------------------------------------------------
 # Checks

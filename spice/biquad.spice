@@ -4,6 +4,8 @@
 * Each biquad holds two ota_fc with their cmfb_sc, one slot array per slot and
 * the rs switches that empty the shared nodes between slots. The D integrator
 * (ota a, ota c) is undamped, so its offset alone sets the slot's DC output.
+* Biquad 1 is drawn, so the estimated wiring across the slot arrays sits in
+* biquad2 alone, and the drawn cell's wiring comes from its extraction.
 
 * ----------------------------------------------------------------------------
 * Shared core of one biquad
@@ -27,16 +29,6 @@ Xdrsn dsn vcmi rs vss sw_n
 Xbrso bop bon rs rsb vdd vss sw_tg
 Xbrsp bsp vcmi rs vss sw_n
 Xbrsn bsn vcmi rs vss sw_n
-
-* wiring across the four slot arrays
-XWdsp dsp vss cparasitic C=60f
-XWdsn dsn vss cparasitic C=60f
-XWdop dop vss cparasitic C=60f
-XWdon don vss cparasitic C=60f
-XWbsp bsp vss cparasitic C=60f
-XWbsn bsn vss cparasitic C=60f
-XWbop bop vss cparasitic C=80f
-XWbon bon vss cparasitic C=80f
 .ends
 
 * ----------------------------------------------------------------------------
@@ -71,6 +63,17 @@ Xs3 dsp dsn dop don bsp bsn op on xp xn vcmo vcmi
 + s3_p1 s3_p1b s3_p1e s3_p2 s3_p2b s3_p2e s3_we s3_web s3_wee s3_clr s3_clrb
 + vdd vss
 Xcore dsp dsn dop don bsp bsn op on vcmo vcmi vbp vbpc vbnc vbn rs rsb p1 p1b p2 p2b vdd vss biquad_core
+
+* wiring across the four slot arrays
+XWdsp dsp vss cparasitic C=60f
+XWdsn dsn vss cparasitic C=60f
+XWdop dop vss cparasitic C=60f
+XWdon don vss cparasitic C=60f
+XWbsp bsp vss cparasitic C=60f
+XWbsn bsn vss cparasitic C=60f
+XWbop op vss cparasitic C=80f
+XWbon on vss cparasitic C=80f
+
 Xs0 dsp dsn dop don bsp bsn op on xp xn vcmo vcmi
 + s0_p1 s0_p1b s0_p1e s0_p2 s0_p2b s0_p2e s0_we s0_web s0_wee s0_clr s0_clrb
 + p1 p1b p1e p2 p2b p2e vdd vss slot2_ch1
