@@ -174,9 +174,12 @@ def mos_element(x, kind, width, length, fingers, drain, gate, source, body):
     if kind == "pmos":
         well_top = max(1.3, finger + 0.31)
         box(NWELL, x - 0.3, -0.31, right + 0.35, well_top)
-        # The deck grows buried layer under wide wells; joining it to the
-        # tap's own keeps the union free of slivers (NBL.a).
-        box(NBULAY, x - 0.24, -0.24, max(x + 1.24, right - 0.65), max(1.24, well_top - 1.0))
+        # The deck grows buried layer 1 um inside wells over 3 um wide.
+        # Raising the tap's own over the tap column keeps the union free of
+        # slivers (NBL.a) and away from the device, which over buried layer
+        # would extract as a pnpMPA.
+        if well_top + 0.31 > 3.0:
+            box(NBULAY, x - 0.24, -0.24, x + 1.24, well_top - 1.0)
     return gate_lane + 0.3 + ELEMENT_GAP, finger
 
 
