@@ -15,7 +15,7 @@ PRESETS  := tone burst power ringdown memory settle psrr topology
 
 .PHONY: all netlists synth arrays check-arrays presets layout run long topology cpu test clean
 
-all: netlists synth presets
+all: netlists synth presets layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -68,7 +68,7 @@ build/preset/%.ic: scripts/stimulus.tcl scripts/reference.tcl build/netlist/slot
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/biquad1.gds
+layout: build/gds/biquad1.gds build/netlist/biquad1_extracted.spice
 
 # The leaf cells' estimated wire loads are ideal capacitors, which no layout
 # can match, so the LVS netlist leaves them out. Extraction supplies them.
@@ -83,6 +83,10 @@ build/gds/biquad1.gds: layout/biquad1.py build/netlist/biquad1.spice
 	klayout -zz -r layout/biquad1.py -rd netlist_file=build/netlist/biquad1.spice -rd gds_file=$@ \
 	  >build/gds/biquad1.log 2>&1 || { cat build/gds/biquad1.log; exit 1; }
 	@cat build/gds/biquad1.log
+
+build/netlist/biquad1_extracted.spice: build/gds/biquad1.gds build/netlist/biquad1.spice layout/regroup.py
+	signoff extract -D extracted= --out build/signoff/biquad1_extract signoff/biquad1.toml biquad1
+	python3 layout/regroup.py build/extracted/biquad1.spice $@
 
 # ----------------------------------------------------------------------------
 # Checks
