@@ -84,9 +84,9 @@ build/gds/biquad1.gds: layout/biquad1.py build/netlist/biquad1.spice
 	  >build/gds/biquad1.log 2>&1 || { cat build/gds/biquad1.log; exit 1; }
 	@cat build/gds/biquad1.log
 
-build/netlist/biquad1_extracted.spice: build/gds/biquad1.gds build/netlist/biquad1.spice layout/regroup.py
+build/netlist/biquad1_extracted.spice: build/gds/biquad1.gds build/netlist/biquad1.spice layout/extraction.py
 	signoff extract -D extracted= --out build/signoff/biquad1_extract signoff/biquad1.toml biquad1
-	python3 layout/regroup.py build/extracted/biquad1.spice $@
+	python3 layout/extraction.py build/extracted/biquad1.spice $@
 
 # ----------------------------------------------------------------------------
 # Checks

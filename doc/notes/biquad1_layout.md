@@ -1,0 +1,52 @@
+# Biquad 1 layout
+
+## 1. Design
+
+layout/biquad1.py draws the subcircuit biquad1 of spice/biquad.spice (biquad_core and the four slot arrays of biquad 1) with the kit's PCells (nmos, pmos, cmim, via_stack, ntap1, ptap1) in one KLayout process. It reads its devices from build/netlist/biquad1.spice, the netlist that LVS compares against, so every size, finger count and unit count follows the schematic. `make layout` writes build/gds/biquad1.gds and the regrouped extraction that the benches simulate (section 4).
+
+The cell is one row of regions from left to right: ota a with its cmfb_sc, ota b with its cmfb_sc, the six rs switches, then slots 0 to 3. Each region holds a row of transistors at the bottom, a channel of Metal4 tracks above it and its capacitors above the channel. Every device terminal rises to its net's track on its own Metal3 lane, and every capacitor plate comes down to its track on a Metal5 lead. A net used in one region only takes a track that the other regions reuse, and a net that crosses regions has a track of its own, so no two nets share metal on one layer.
+
+Each transistor is drawn beside its own tap (ptap1 for NMOS, ntap1 of 1 um for PMOS), so every device lies within 20 um of a tie. Devices longer than that are cut into pieces in parallel. Sources and drains are strapped on Metal2 below the device and the gates by a poly bar above it.
+
+## 2. Matching
+
+The matched pairs of each OTA are drawn as pieces of two fingers (one finger for the 16 um long sinks) in ABBA order, as listed in the following table.
+
+| Pair | Pieces a device | Order |
+|---|---|---|
+| M1, M2 (input pair) | 4 of 2 fingers | ABBAABBA |
+| M3, M4 (PMOS sources) | 3 of 2 fingers | ABBAAB |
+| M5, M6 (PMOS cascodes) | 3 of 2 fingers | ABBAAB |
+| M7, M8 (NMOS cascodes) | 6 of 2 fingers | ABBAABBAABBA |
+| M9, M10 and M11, M12 (sinks) | 6 of 1 finger | ABBAABBAABBA |
+
+Each slot tile holds columns of six 1 pF units (25.77 um square on a 30 um pitch). B and D form one common-centroid array and A and U another, in the column order Xp Yn Xn Yp Yp Xn Yn Xp, repeated where a side needs four columns. The partial unit of a side sits at the top of its last column. J and F follow in one column a side, and a column of dummies closes each array at both ends. Columns that are not full are topped with dummies. Every dummy has its plates shorted, so LVS drops it. The top plate of every slot capacitor is its summing-node side (the first node in slot_arrays.spice).
+
+The OTA load capacitors (93 um square) exceed the largest MIM that the kit allows (MIM.g, 75 um square), so each is drawn as four 46.5 um quarters in parallel with the same area.
+
+## 3. Results
+
+The figures below were made by the commands named in the table, on the layout of this commit.
+
+| Check | Result | Command |
+|---|---|---|
+| DRC | every rule of the kit's deck passes but the recommended MIM.gR (section 5) | `signoff run signoff/biquad1.toml --only drc` |
+| LVS | 706 devices and 64 ports match | `signoff run signoff/biquad1.toml --only drc,lvs` |
+| Size | 5,660.5 by 244.0 um, 1.381 mm2 | same, figure biquad1.area_um2 |
+| Channel | 59 tracks | `make layout` |
+| Magic extraction | 47.9 s wall (45.1 s CPU) for 580 MIM units and 706 transistors | `magic -dnull -noconsole` on the extract.tcl that signoff writes, timed with `time` |
+| Extraction and match | 48.6 s wall | `signoff extract signoff/biquad1.toml biquad1` |
+
+Magic took 47.9 s for 580 MIM units, well under the 2 to 3 minutes per 256 units that the plan assumed.
+
+## 4. Extracted netlist
+
+Magic's netlist is flat, writes every finger as a transistor of its own and names a net xs1_bps for xs1/bps. layout/extraction.py merges parallel fingers back into one device with their summed width, areas and perimeters (1,528 fingers into 370 devices), and names the slot nets xs1.bps, which ngspice calls xdut.xbq1.xs1.bps as in the schematic. The block and whole-circuit benches preset and probe a slot's plates by that name from inside the deck's own subcircuits, where signoff does not rename them. biquad1 names this netlist as its `extracted` in both configurations, and signoff compares it with the schematic and with Magic's capacitance before any run. make builds it from `signoff extract` with that key set empty.
+
+## 5. Open points
+
+The recommended rule MIM.gR allows 174,800 um2 of MIM on a whole chip. Biquad 1 holds 241,128 um2 in its capacitors and 154,070 um2 in 232 dummies, so the rule stands in signoff/pending. Fewer dummies would not close it, since the capacitor plan of section 4 of the architecture sets the rest.
+
+The cell is long and low because both OTAs lie in the same row as the switches. Folding the OTA rows or stacking the slots would bring it near the plan's 0.2 mm2 of MIM plus wiring.
+
+Adjacent channel tracks run the length of the cell, so bsp and bsn couple by 0.40 pF in the extraction (build/extracted/biquad1.spice).
