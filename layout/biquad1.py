@@ -326,21 +326,59 @@ OTA_ROW = [("xm0",), ("xm1", "xm2"), ("xm3", "xm4"), ("xm5", "xm6"),
 # ----------------------------------------------------------------------------
 
 # A net used in one region takes a track that other regions reuse; a net
-# that crosses regions has a track of its own.
+# that crosses regions has a track of its own. The two nets of a
+# differential pair lie side by side between two grounded shield tracks, so
+# both see the same neighbours over the whole channel.
+
+
+def partner(net, nets):
+    head, _, last = net.rpartition("/")
+    for i, letter in enumerate(last):
+        if letter == "p":
+            other = head + ("/" if head else "") + last[:i] + "n" + last[i + 1:]
+            if other in nets:
+                return other
+
+
+def stack(nets):
+    """Track order of some nets: shielded pairs first, then the others."""
+    pairs, singles, seen = [], [], set()
+    for net in nets:
+        if net in seen:
+            continue
+        other = partner(net, nets)
+        if other and other not in seen:
+            pairs.append((net, other))
+            seen.update((net, other))
+        elif not any(partner(n, {net}) == net for n in nets if n != net):
+            singles.append(net)
+            seen.add(net)
+    order = []
+    for pair in pairs:
+        order += [None, *pair]
+    return order + [None] * bool(pairs) + singles
+
+
 net_regions = defaultdict(set)
 for device in devices:
     for net in device["nets"]:
         net_regions[net].add(region_of(device["name"]))
 shared = sorted((n for n in net_regions if len(net_regions[n]) > 1),
                 key=lambda n: (n not in ports, ports.index(n) if n in ports else 0, n))
-track = {net: i for i, net in enumerate(shared)}
+shared_order = stack(shared)
+track = {net: i for i, net in enumerate(shared_order) if net}
+shields = {i for i, net in enumerate(shared_order) if not net}
+local_shields = defaultdict(list)
 local_count = 0
 for region, *_ in regions:
-    local = sorted(n for n in net_regions if n not in track and net_regions[n] == {region})
+    local = stack(sorted(n for n in net_regions if n not in track and net_regions[n] == {region}))
     for i, net in enumerate(local):
-        track[net] = len(shared) + i
+        if net:
+            track[net] = len(shared_order) + i
+        else:
+            local_shields[region].append(len(shared_order) + i)
     local_count = max(local_count, len(local))
-tracks = len(shared) + local_count
+tracks = len(shared_order) + local_count
 
 finger_top = max(um(d["params"]["w"]) / int(d["params"].get("ng", "1")) for d in devices if d["model"] != "cap_cmim")
 Y_CHANNEL = finger_top + 3.0
@@ -356,6 +394,7 @@ def track_y(net):
 # ----------------------------------------------------------------------------
 
 x = 0.0
+spans = {}
 for region, *prefixes in regions:
     start = x
     mos = [d for d in by_region[region] if d["model"] != "cap_cmim"]
@@ -393,6 +432,7 @@ for region, *prefixes in regions:
         for sizes, _ in grouped.values():
             sizes.sort(reverse=True)
         tile += slot_tile(tile, Y_TILE, grouped)
+    spans[region] = (start, max(row_end, tile))
     x = max(row_end, tile) + REGION_GAP
 
 # ----------------------------------------------------------------------------
@@ -410,6 +450,24 @@ for net, lx, y in leads:
     box(METAL5, lx - 1.5, ty - 0.1, lx + 1.5, y + 0.5)
     via("Metal4", "Metal5", lx, ty)
     reach[net].append(lx)
+# Shields are tied to vss by a Metal5 strap: the shared ones at the start of
+# the channel, each region's own in the gap before it.
+def shield_group(indices, left, right):
+    for index in indices:
+        ty = Y_CHANNEL + index * TRACK_PITCH
+        box(METAL4, left - 0.3, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
+        via("Metal4", "Metal5", left, ty)
+    via("Metal4", "Metal5", left, track_y("vss"))
+    strap = [Y_CHANNEL + i * TRACK_PITCH for i in indices] + [track_y("vss")]
+    box(METAL5, left - 1.5, min(strap) - 0.1, left + 1.5, max(strap) + 0.1)
+    reach["vss"].append(left)
+
+
+shield_group(sorted(shields), -3.0, x)
+for region, indices in local_shields.items():
+    start, end = spans[region]
+    shield_group(indices, start - REGION_GAP / 2, end)
+
 for net, xs in reach.items():
     ty = track_y(net)
     box(METAL4, min(xs) - 0.3, ty - TRACK_WIDTH / 2, max(xs) + 0.3, ty + TRACK_WIDTH / 2)
