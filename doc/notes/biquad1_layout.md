@@ -4,7 +4,7 @@
 
 layout/biquad1.py draws the subcircuit biquad1 of spice/biquad.spice (biquad_core and the four slot arrays of biquad 1) with the kit's PCells (nmos, pmos, cmim, via_stack, ntap1, ptap1) in one KLayout process. It reads its devices from build/netlist/biquad1.spice, the netlist that LVS compares against, so every size, finger count and unit count follows the schematic. `make layout` writes build/gds/biquad1.gds and the regrouped extraction that the benches simulate (section 4).
 
-The cell is one row of regions from left to right: ota a with its cmfb_sc, ota b with its cmfb_sc, the six rs switches, then slots 0 to 3. Each region holds a row of transistors at the bottom, a channel of Metal4 tracks above it and its capacitors above the channel. Every device terminal rises to its net's track on its own Metal3 lane, and every capacitor plate comes down to its track on a Metal5 lead. A net used in one region only takes a track that the other regions reuse, and a net that crosses regions has a track of its own, so no two nets share metal on one layer.
+The cell is one row of regions from left to right: ota a with its cmfb_sc, ota b with its cmfb_sc, the six rs switches, then slots 0 to 3. Each region holds a row of transistors at the bottom, a channel of Metal4 tracks above it and its capacitors above the channel. Every device terminal rises to its net's track on its own Metal3 lane, and every capacitor plate comes down to its track on a Metal5 lead. A net used in one region only takes a track that the other regions reuse, and a net that crosses regions has a track of its own, so no two nets share metal on one layer. The two nets of every differential pair (xp and xn, the summing nodes, the outputs, each slot's plates, the OTA's folding nodes) lie side by side between two shield tracks tied to vss, so both see the same neighbours over the whole channel.
 
 Each transistor is drawn beside its own tap (ptap1 for NMOS, ntap1 of 1 um for PMOS), so every device lies within 20 um of a tie. Devices longer than that are cut into pieces in parallel. Sources and drains are strapped on Metal2 below the device and the gates by a poly bar above it.
 
@@ -32,10 +32,10 @@ The figures below were made by the commands named in the table, on the layout of
 |---|---|---|
 | DRC | every rule of the kit's deck passes but the recommended MIM.gR (section 5) | `signoff run signoff/biquad1.toml --only drc` |
 | LVS | 706 devices and 64 ports match | `signoff run signoff/biquad1.toml --only drc,lvs` |
-| Size | 5,660.5 by 244.0 um, 1.381 mm2 | same, figure biquad1.area_um2 |
-| Channel | 59 tracks | `make layout` |
-| Magic extraction | 47.9 s wall (45.1 s CPU) for 580 MIM units and 706 transistors | `magic -dnull -noconsole` on the extract.tcl that signoff writes, timed with `time` |
-| Extraction and match | 48.6 s wall | `signoff extract signoff/biquad1.toml biquad1` |
+| Size | 5,683.0 by 260.8 um, 1.482 mm2 | same, figure biquad1.area_um2 |
+| Channel | 80 tracks, shields included | `make layout` |
+| Magic extraction | 47.9 s wall (45.1 s CPU) for 580 MIM units and 706 transistors, on the layout before the shields | `magic -dnull -noconsole` on the extract.tcl that signoff writes, timed with `time` |
+| Extraction and match | 48.6 s wall, on the layout before the shields | `signoff extract signoff/biquad1.toml biquad1` |
 
 Magic took 47.9 s for 580 MIM units, well under the 2 to 3 minutes per 256 units that the plan assumed.
 
@@ -48,5 +48,3 @@ Magic's netlist is flat, writes every finger as a transistor of its own and name
 The recommended rule MIM.gR allows 174,800 um2 of MIM on a whole chip. Biquad 1 holds 241,128 um2 in its capacitors and 154,070 um2 in 232 dummies, so the rule stands in signoff/pending. Fewer dummies would not close it, since the capacitor plan of section 4 of the architecture sets the rest.
 
 The cell is long and low because both OTAs lie in the same row as the switches. Folding the OTA rows or stacking the slots would bring it near the plan's 0.2 mm2 of MIM plus wiring.
-
-Adjacent channel tracks run the length of the cell, so bsp and bsn couple by 0.40 pF in the extraction (build/extracted/biquad1.spice).
