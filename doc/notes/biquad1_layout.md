@@ -26,7 +26,7 @@ The OTA load capacitors (93 um square) exceed the largest MIM that the kit allow
 
 ## 3. Results
 
-The figures below were made by the commands named in the table, on the layout of this commit.
+The figures below were made by the commands named in the table. The layout gained its shield tracks (see the note on supply rejection and channel tracks) after the two extraction timings.
 
 | Check | Result | Command |
 |---|---|---|
@@ -35,9 +35,11 @@ The figures below were made by the commands named in the table, on the layout of
 | Size | 5,683.0 by 260.8 um, 1.482 mm2 | same, figure biquad1.area_um2 |
 | Channel | 80 tracks, shields included | `make layout` |
 | Magic extraction | 47.9 s wall (45.1 s CPU) for 580 MIM units and 706 transistors, on the layout before the shields | `magic -dnull -noconsole` on the extract.tcl that signoff writes, timed with `time` |
+| Magic extraction, final layout | 43.8 s wall, with DRC running beside it | `signoff run signoff/biquad1.toml -j 2`, from the times of extract.log.cmd and flat.spice in its cells folder |
 | Extraction and match | 48.6 s wall, on the layout before the shields | `signoff extract signoff/biquad1.toml biquad1` |
+| Supply rejection on the extraction | 50.3 to 50.8 dB over 2 seeds at tt (row: at least 36 dB), 6 min 56 s wall | `signoff sim signoff/hunvox.toml psrr --corner tt --samples 2` |
 
-Magic took 47.9 s for 580 MIM units, well under the 2 to 3 minutes per 256 units that the plan assumed.
+Magic took 44 to 48 s for 580 MIM units, well under the 2 to 3 minutes per 256 units that the plan assumed.
 
 ## 4. Extracted netlist
 
