@@ -4,7 +4,8 @@
 # Run by make layout in one KLayout process:
 #   klayout -zz -r layout/biquad1.py -rd netlist_file=NETLIST -rd gds_file=GDS
 # Every device and capacitor comes from the netlist that LVS compares against,
-# so sizes and counts follow the schematic.
+# so sizes and counts follow the schematic. Errors raise RuntimeError, since
+# KLayout exits 0 on SystemExit.
 
 import re
 from collections import defaultdict
@@ -80,7 +81,7 @@ def pcell(name, **params):
         cell = layout.create_cell(name, "SG13_dev", params)
         # KLayout draws nothing where a PCell fails, and goes on
         if cell is None or cell.bbox().empty():
-            raise SystemExit(f"PCell {name} {params} drew nothing")
+            raise RuntimeError(f"PCell {name} {params} drew nothing")
         pcells[key] = cell
     return pcells[key]
 
@@ -478,7 +479,7 @@ for net, xs in reach.items():
 
 for net in ports:
     if net not in reach:
-        raise SystemExit(f"port {net} reaches no device")
+        raise RuntimeError(f"port {net} reaches no device")
     px, py = min(reach[net]) - 0.3, track_y(net)
     box(METAL4_PIN, px, py - TRACK_WIDTH / 2, px + 0.6, py + TRACK_WIDTH / 2)
     top.shapes(METAL4_TEXT).insert(pya.DText(net, pya.DTrans(px + 0.3, py)))
