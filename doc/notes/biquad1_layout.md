@@ -37,6 +37,9 @@ The figures below were made by the commands named in the table. The layout gaine
 | Magic extraction | 47.9 s wall (45.1 s CPU) for 580 MIM units and 706 transistors, on the layout before the shields | `magic -dnull -noconsole` on the extract.tcl that signoff writes, timed with `time` |
 | Magic extraction, final layout | 43.8 s wall, with DRC running beside it | `signoff run signoff/biquad1.toml -j 2`, from the times of extract.log.cmd and flat.spice in its cells folder |
 | Extraction and match | 48.6 s wall, on the layout before the shields | `signoff extract signoff/biquad1.toml biquad1` |
+| Wiring capacitance | 31,074 fF in all (biquad1.wiring_fF) | `signoff run signoff/biquad1.toml -j 2` |
+| Resonance on the extraction | 0.087, 0.081 and 0.119% at tt, ss_cold and ff_hot (row: at most 2%) | same, ringdown bench |
+| Planted fault | the missing top-plate via is caught by LVS (96 MIM groups in the layout against 64) | same, fault biquad1_top_plate_via |
 | Supply rejection on the extraction | 50.3 to 50.8 dB over 2 seeds at tt (row: at least 36 dB), 6 min 56 s wall | `signoff sim signoff/hunvox.toml psrr --corner tt --samples 2` |
 
 Magic took 44 to 48 s for 580 MIM units, well under the 2 to 3 minutes per 256 units that the plan assumed.
@@ -46,6 +49,8 @@ Magic took 44 to 48 s for 580 MIM units, well under the 2 to 3 minutes per 256 u
 Magic's netlist is flat, writes every finger as a transistor of its own and names a net xs1_bps for xs1/bps. layout/extraction.py merges parallel fingers back into one device with their summed width, areas and perimeters (1,528 fingers into 370 devices), and names the slot nets xs1.bps, which ngspice calls xdut.xbq1.xs1.bps as in the schematic. The block and whole-circuit benches preset and probe a slot's plates by that name from inside the deck's own subcircuits, where signoff does not rename them. biquad1 names this netlist as its `extracted` in both configurations, and signoff compares it with the schematic and with Magic's capacitance before any run. make builds it from `signoff extract` with that key set empty.
 
 ## 5. Open points
+
+signoff judges the resonance row as schematic, because the block deck also holds bias_gen and the switches of biquad 2's J branches, which are not drawn. The row stands in signoff/pending with its figures.
 
 The recommended rule MIM.gR allows 174,800 um2 of MIM on a whole chip. Biquad 1 holds 241,128 um2 in its capacitors and 154,070 um2 in 232 dummies, so the rule stands in signoff/pending. Fewer dummies would not close it, since the capacitor plan of section 4 of the architecture sets the rest.
 
