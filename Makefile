@@ -13,9 +13,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 PRESETS  := tone burst power ringdown memory settle psrr topology
 
-.PHONY: all netlists synth cosim arrays check-arrays presets run long topology cpu test clean
+.PHONY: all netlists synth cosim arrays check-arrays presets layout run long topology cpu test clean
 
-all: netlists synth presets cosim
+all: netlists synth presets cosim layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -89,6 +89,33 @@ presets: $(PRESETS:%=build/preset/%.ic)
 build/preset/%.ic: scripts/stimulus.tcl scripts/reference.tcl build/netlist/slot_seq.spice
 	@mkdir -p $(@D)
 	tclsh scripts/stimulus.tcl $* build/netlist/slot_seq.spice $@
+
+# ----------------------------------------------------------------------------
+# Biquad 1 layout and its LVS netlist
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/biquad1.gds build/netlist/biquad1_extracted.spice
+
+# The leaf cells' estimated wire loads are ideal capacitors, which no layout
+# can match, so the LVS netlist leaves them out. Extraction supplies them.
+build/netlist/biquad1.spice: build/netlist/ota_fc.spice build/netlist/cmfb_sc.spice \
+  build/netlist/sw_tg.spice build/netlist/sw_n.spice spice/slot_arrays.spice spice/biquad.spice
+	@mkdir -p $(@D)
+	{ echo '* biquad1 for layout versus schematic'; \
+	  cat $^ | grep -iv cparasitic | grep -v '^\.end$$'; } >$@
+
+build/gds/biquad1.gds: layout/biquad1.py build/netlist/biquad1.spice
+	@mkdir -p $(@D)
+	klayout -zz -r layout/biquad1.py -rd netlist_file=build/netlist/biquad1.spice -rd gds_file=$@ \
+	  >build/gds/biquad1.log 2>&1 || { cat build/gds/biquad1.log; exit 1; }
+	@cat build/gds/biquad1.log
+
+build/netlist/biquad1_extracted.spice: build/gds/biquad1.gds build/netlist/biquad1.spice layout/extraction.py
+	signoff extract -D extracted= --out build/signoff/biquad1_extract signoff/biquad1.toml biquad1
+	python3 layout/extraction.py build/extracted/biquad1.spice $@
 
 # ----------------------------------------------------------------------------
 # Checks
