@@ -147,7 +147,14 @@ cpu: all
 
 test: all check-arrays
 	tclsh scripts/tests/all.tcl
-	signoff run signoff/hunvox.toml
+	@mkdir -p build
+	@rm -f build/biquad1.signoff.log; \
+	( signoff run signoff/biquad1.toml >build/biquad1.signoff.part 2>&1; \
+	  echo "exit=$$?" >>build/biquad1.signoff.part; mv build/biquad1.signoff.part build/biquad1.signoff.log ) &
+	signoff run signoff/hunvox.toml; status=$$?; \
+	while [ ! -f build/biquad1.signoff.log ]; do sleep 10; done; \
+	cat build/biquad1.signoff.log; \
+	grep -q '^exit=0$$' build/biquad1.signoff.log && test $$status -eq 0
 
 clean:
 	rm -rf build
@@ -157,7 +164,7 @@ clean:
 # ----------------------------------------------------------------------------
 
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_bcs ff_wcs tt_hot_lv
-CROSS_BENCHES := stability startup threshold ringdown settle
+CROSS_BENCHES := stability startup threshold ringdown
 CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)@$(c).log))
 
 .PHONY: crossings

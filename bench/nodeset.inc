@@ -2,37 +2,53 @@
 * nodeset.inc    Starting guesses of the whole front end
 * ----------------------------------------------------------------------------
 
-* Written by scripts/nodeset.tcl from the tone preset's run at tt. Nodes that
-* no longer exist are ignored by ngspice with a warning.
+* Written by scripts/nodeset.tcl from the tone preset's run at tt. A guess
+* on a node that no longer exists stops ngspice, so the file is written
+* again after a change of a block's nets.
 .nodeset v(clk)={vdd*7.77617e-09}
 .nodeset v(xcclk.1)={vdd*7.77617e-09}
 .nodeset v(vinp)={vdd*0.5}
 .nodeset v(vinn)={vdd*0.5}
 .nodeset v(xcinp.1)={vdd*0.5}
 .nodeset v(xcinn.1)={vdd*0.5}
-.nodeset v(xdut.xbias.ncore)={vdd*0.248254}
-.nodeset v(xdut.vbp)={vdd*0.659888}
-.nodeset v(xdut.xbias.rsrc)={vdd*0.059468}
+.nodeset v(xdut.xbias.ncore)={vdd*0.503561}
+.nodeset v(xdut.xbias.nmid)={vdd*0.275737}
+.nodeset v(xdut.vbp)={vdd*0.620207}
+.nodeset v(xdut.xbias.gref)={vdd*0.316847}
+.nodeset v(xdut.xbias.rs1)={vdd*0.277241}
 .nodeset v(xdut.xbias.xr1.dt)={vdd*0}
-.nodeset v(xdut.xbias.start)={vdd*0.0156496}
-.nodeset v(xdut.vbn)={vdd*0.264557}
-.nodeset v(xdut.xbias.nrep)={vdd*0.163947}
-.nodeset v(xdut.vbnc)={vdd*0.399197}
-.nodeset v(xdut.vbpc)={vdd*0.518097}
-.nodeset v(xdut.xbias.pstack)={vdd*0.864192}
-.nodeset v(xdut.xbias.vtop)={vdd*0.75}
+.nodeset v(xdut.xbias.rs2)={vdd*0.237635}
 .nodeset v(xdut.xbias.xr2.dt)={vdd*0}
-.nodeset v(xdut.vcmo)={vdd*0.5}
+.nodeset v(xdut.xbias.rs3)={vdd*0.198029}
 .nodeset v(xdut.xbias.xr3.dt)={vdd*0}
-.nodeset v(xdut.vcmi)={vdd*0.25}
+.nodeset v(xdut.xbias.rs4)={vdd*0.158423}
 .nodeset v(xdut.xbias.xr4.dt)={vdd*0}
+.nodeset v(xdut.xbias.rs5)={vdd*0.118818}
 .nodeset v(xdut.xbias.xr5.dt)={vdd*0}
+.nodeset v(xdut.xbias.rs6)={vdd*0.0792116}
+.nodeset v(xdut.xbias.xr6.dt)={vdd*0}
+.nodeset v(xdut.xbias.rs7)={vdd*0.0396058}
+.nodeset v(xdut.xbias.xr7.dt)={vdd*0}
+.nodeset v(xdut.xbias.xr8.dt)={vdd*0}
+.nodeset v(xdut.xbias.start)={vdd*0.00104462}
+.nodeset v(xdut.vbn)={vdd*0.3073}
+.nodeset v(xdut.xbias.nrep)={vdd*0.217587}
+.nodeset v(xdut.vbnc)={vdd*0.462659}
+.nodeset v(xdut.vbpc)={vdd*0.472066}
+.nodeset v(xdut.xbias.pstack)={vdd*0.823277}
+.nodeset v(xdut.xbias.vtop)={vdd*0.75}
+.nodeset v(xdut.xbias.xr10.dt)={vdd*0}
+.nodeset v(xdut.vcmo)={vdd*0.5}
+.nodeset v(xdut.xbias.xr11.dt)={vdd*0}
+.nodeset v(xdut.vcmi)={vdd*0.25}
+.nodeset v(xdut.xbias.xr12.dt)={vdd*0}
+.nodeset v(xdut.xbias.xr13.dt)={vdd*0}
 .nodeset v(xdut.xbias.xc1.1)={vdd*0.5}
 .nodeset v(xdut.xbias.xc2.1)={vdd*0.25}
-.nodeset v(xdut.xbias.xc3.1)={vdd*0.264557}
+.nodeset v(xdut.xbias.xc3.1)={vdd*0.3073}
 .nodeset v(xdut.xbias.xc4.1)={vdd*1}
 .nodeset v(xdut.xbias.xc5.1)={vdd*1}
-.nodeset v(xdut.xbias.xc6.1)={vdd*0.399197}
+.nodeset v(xdut.xbias.xc6.1)={vdd*0.462659}
 .nodeset v(xdut.xtime.xclk.clk_b)={vdd*1}
 .nodeset v(xdut.xtime.xclk.d0)={vdd*1.15371e-07}
 .nodeset v(xdut.xtime.xclk.ramp1)={vdd*0.999992}
@@ -66,7 +82,7 @@
 .nodeset v(xdut.xtime.xclk.d8b)={vdd*1}
 .nodeset v(xdut.xtime.xclk.n_p1)={vdd*1}
 .nodeset v(xdut.xtime.xclk.x14.net1)={vdd*0.0407388}
-.nodeset v(xdut.p1)={vdd*7.2735e-08}
+.nodeset v(xdut.p1)={vdd*7.27402e-08}
 .nodeset v(xdut.p1b)={vdd*1}
 .nodeset v(xdut.xtime.xclk.n_p1e)={vdd*1}
 .nodeset v(xdut.xtime.xclk.x17.net1)={vdd*0.0407388}
@@ -74,7 +90,7 @@
 .nodeset v(xdut.xtime.p1eb)={vdd*1}
 .nodeset v(xdut.xtime.xclk.n_p2)={vdd*1}
 .nodeset v(xdut.xtime.xclk.x20.net1)={vdd*1}
-.nodeset v(xdut.p2b)={vdd*2.20548e-07}
+.nodeset v(xdut.p2b)={vdd*2.2146e-07}
 .nodeset v(xdut.p2)={vdd*1}
 .nodeset v(xdut.xtime.xclk.n_p2e)={vdd*1}
 .nodeset v(xdut.xtime.xclk.x23.net1)={vdd*1}
@@ -93,7 +109,7 @@
 .nodeset v(xdut.xtime.xclk.n_rs)={vdd*1}
 .nodeset v(xdut.xtime.xclk.x32.net2)={vdd*0.0406922}
 .nodeset v(xdut.xtime.xclk.x32.net3)={vdd*1.11455e-08}
-.nodeset v(xdut.rs)={vdd*5.09828e-08}
+.nodeset v(xdut.rs)={vdd*5.09835e-08}
 .nodeset v(xdut.xtime.xclk.n_rs_c)={vdd*1.08411e-07}
 .nodeset v(xdut.rsb)={vdd*1}
 .nodeset v(xdut.xtime.xclk.n_strobe)={vdd*1}
@@ -116,7 +132,7 @@
 .nodeset v(xdut.xtime.xdrv0.enable)={vdd*9.468e-08}
 .nodeset v(xdut.xtime.xdrv0.g_p1)={vdd*1}
 .nodeset v(xdut.xtime.xdrv0.x3.net1)={vdd*0.0406921}
-.nodeset v(xdut.s0_p1)={vdd*5.66599e-08}
+.nodeset v(xdut.s0_p1)={vdd*5.66615e-08}
 .nodeset v(xdut.xtime.xdrv0.x5.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s0_p1b)={vdd*1}
 .nodeset v(xdut.xtime.xdrv0.g_p1e)={vdd*1}
@@ -124,7 +140,7 @@
 .nodeset v(xdut.s0_p1e)={vdd*4.95614e-08}
 .nodeset v(xdut.xtime.xdrv0.g_p2)={vdd*1}
 .nodeset v(xdut.xtime.xdrv0.x8.net1)={vdd*2.21049e-08}
-.nodeset v(xdut.s0_p2)={vdd*5.37828e-08}
+.nodeset v(xdut.s0_p2)={vdd*5.37838e-08}
 .nodeset v(xdut.xtime.xdrv0.x10.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s0_p2b)={vdd*1}
 .nodeset v(xdut.xtime.xdrv0.g_p2e)={vdd*1}
@@ -132,7 +148,7 @@
 .nodeset v(xdut.s0_p2e)={vdd*4.95615e-08}
 .nodeset v(xdut.xtime.xdrv0.g_we)={vdd*1}
 .nodeset v(xdut.xtime.xdrv0.x13.net1)={vdd*2.21049e-08}
-.nodeset v(xdut.s0_we)={vdd*5.52229e-08}
+.nodeset v(xdut.s0_we)={vdd*5.52245e-08}
 .nodeset v(xdut.xtime.xdrv0.x15.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s0_web)={vdd*1}
 .nodeset v(xdut.xtime.xdrv0.g_wee)={vdd*1}
@@ -147,7 +163,7 @@
 .nodeset v(xdut.xtime.xdrv1.enable)={vdd*9.468e-08}
 .nodeset v(xdut.xtime.xdrv1.g_p1)={vdd*1}
 .nodeset v(xdut.xtime.xdrv1.x3.net1)={vdd*0.0406921}
-.nodeset v(xdut.s1_p1)={vdd*5.66599e-08}
+.nodeset v(xdut.s1_p1)={vdd*5.66615e-08}
 .nodeset v(xdut.xtime.xdrv1.x5.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s1_p1b)={vdd*1}
 .nodeset v(xdut.xtime.xdrv1.g_p1e)={vdd*1}
@@ -155,7 +171,7 @@
 .nodeset v(xdut.s1_p1e)={vdd*4.95614e-08}
 .nodeset v(xdut.xtime.xdrv1.g_p2)={vdd*1}
 .nodeset v(xdut.xtime.xdrv1.x8.net1)={vdd*2.21049e-08}
-.nodeset v(xdut.s1_p2)={vdd*5.37828e-08}
+.nodeset v(xdut.s1_p2)={vdd*5.37838e-08}
 .nodeset v(xdut.xtime.xdrv1.x10.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s1_p2b)={vdd*1}
 .nodeset v(xdut.xtime.xdrv1.g_p2e)={vdd*1}
@@ -163,7 +179,7 @@
 .nodeset v(xdut.s1_p2e)={vdd*4.95615e-08}
 .nodeset v(xdut.xtime.xdrv1.g_we)={vdd*1}
 .nodeset v(xdut.xtime.xdrv1.x13.net1)={vdd*2.21049e-08}
-.nodeset v(xdut.s1_we)={vdd*5.5412e-08}
+.nodeset v(xdut.s1_we)={vdd*5.54136e-08}
 .nodeset v(xdut.xtime.xdrv1.x15.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s1_web)={vdd*1}
 .nodeset v(xdut.xtime.xdrv1.g_wee)={vdd*1}
@@ -178,7 +194,7 @@
 .nodeset v(xdut.xtime.xdrv2.enable)={vdd*9.468e-08}
 .nodeset v(xdut.xtime.xdrv2.g_p1)={vdd*1}
 .nodeset v(xdut.xtime.xdrv2.x3.net1)={vdd*0.0406921}
-.nodeset v(xdut.s2_p1)={vdd*5.66599e-08}
+.nodeset v(xdut.s2_p1)={vdd*5.66615e-08}
 .nodeset v(xdut.xtime.xdrv2.x5.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s2_p1b)={vdd*1}
 .nodeset v(xdut.xtime.xdrv2.g_p1e)={vdd*1}
@@ -186,7 +202,7 @@
 .nodeset v(xdut.s2_p1e)={vdd*4.95614e-08}
 .nodeset v(xdut.xtime.xdrv2.g_p2)={vdd*1}
 .nodeset v(xdut.xtime.xdrv2.x8.net1)={vdd*2.21049e-08}
-.nodeset v(xdut.s2_p2)={vdd*5.37828e-08}
+.nodeset v(xdut.s2_p2)={vdd*5.37838e-08}
 .nodeset v(xdut.xtime.xdrv2.x10.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s2_p2b)={vdd*1}
 .nodeset v(xdut.xtime.xdrv2.g_p2e)={vdd*1}
@@ -194,7 +210,7 @@
 .nodeset v(xdut.s2_p2e)={vdd*4.95615e-08}
 .nodeset v(xdut.xtime.xdrv2.g_we)={vdd*1}
 .nodeset v(xdut.xtime.xdrv2.x13.net1)={vdd*2.21049e-08}
-.nodeset v(xdut.s2_we)={vdd*5.52227e-08}
+.nodeset v(xdut.s2_we)={vdd*5.52243e-08}
 .nodeset v(xdut.xtime.xdrv2.x15.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s2_web)={vdd*1}
 .nodeset v(xdut.xtime.xdrv2.g_wee)={vdd*1}
@@ -209,7 +225,7 @@
 .nodeset v(xdut.xtime.xdrv3.enable)={vdd*1}
 .nodeset v(xdut.xtime.xdrv3.g_p1)={vdd*1}
 .nodeset v(xdut.xtime.xdrv3.x3.net1)={vdd*0.857633}
-.nodeset v(xdut.s3_p1)={vdd*5.666e-08}
+.nodeset v(xdut.s3_p1)={vdd*5.66617e-08}
 .nodeset v(xdut.xtime.xdrv3.x5.net1)={vdd*1.32565e-07}
 .nodeset v(xdut.s3_p1b)={vdd*1}
 .nodeset v(xdut.xtime.xdrv3.g_p1e)={vdd*1}
@@ -219,7 +235,7 @@
 .nodeset v(xdut.xtime.xdrv3.x8.net1)={vdd*1.87341e-07}
 .nodeset v(xdut.s3_p2)={vdd*1}
 .nodeset v(xdut.xtime.xdrv3.x10.net1)={vdd*1}
-.nodeset v(xdut.s3_p2b)={vdd*1.19058e-07}
+.nodeset v(xdut.s3_p2b)={vdd*1.19078e-07}
 .nodeset v(xdut.xtime.xdrv3.g_p2e)={vdd*3.15582e-07}
 .nodeset v(xdut.xtime.xdrv3.x11.net1)={vdd*1.66065e-07}
 .nodeset v(xdut.s3_p2e)={vdd*1}
@@ -227,55 +243,59 @@
 .nodeset v(xdut.xtime.xdrv3.x13.net1)={vdd*1.87341e-07}
 .nodeset v(xdut.s3_we)={vdd*1}
 .nodeset v(xdut.xtime.xdrv3.x15.net1)={vdd*1}
-.nodeset v(xdut.s3_web)={vdd*1.42279e-07}
+.nodeset v(xdut.s3_web)={vdd*1.42312e-07}
 .nodeset v(xdut.xtime.xdrv3.g_wee)={vdd*3.15582e-07}
 .nodeset v(xdut.xtime.xdrv3.x16.net1)={vdd*1.66065e-07}
 .nodeset v(xdut.s3_wee)={vdd*1}
 .nodeset v(xdut.xtime.xdrv3.x18.net1)={vdd*1}
 .nodeset v(xdut.s3_clr)={vdd*5.53111e-08}
 .nodeset v(xdut.s3_clrb)={vdd*1}
-.nodeset v(xdut.xbq1.xcore.xdota.tail)={vdd*0.530597}
-.nodeset v(xdut.xbq1.xcore.xdota.foldn)={vdd*0.227398}
+.nodeset v(xdut.xbq1.xcore.xdota.tail)={vdd*0.616902}
+.nodeset v(xdut.xbq1.xcore.xdota.foldn)={vdd*0.609109}
 .nodeset v(xdut.xbq1.dsp)={vdd*0.25}
-.nodeset v(xdut.xbq1.xcore.xdota.foldp)={vdd*0.227398}
+.nodeset v(xdut.xbq1.xcore.xdota.foldp)={vdd*0.609109}
 .nodeset v(xdut.xbq1.dsn)={vdd*0.25}
-.nodeset v(xdut.xbq1.xcore.xdota.srcp)={vdd*0.85725}
-.nodeset v(xdut.xbq1.xcore.xdota.srcn)={vdd*0.85725}
-.nodeset v(xdut.xbq1.dop)={vdd*0.500273}
-.nodeset v(xdut.xbq1.don)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.dcm)={vdd*0.14751}
-.nodeset v(xdut.xbq1.xcore.xdcmfb.xc1.1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xdcmfb.xc2.1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xdcmfb.tap1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xdcmfb.xc3.1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xdcmfb.bot1)={vdd*0.14751}
-.nodeset v(xdut.xbq1.xcore.xdcmfb.tan1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xdcmfb.xc4.1)={vdd*0.500273}
+.nodeset v(xdut.xbq1.xcore.xdota.srcp)={vdd*0.820688}
+.nodeset v(xdut.xbq1.xcore.xdota.srcn)={vdd*0.820688}
+.nodeset v(xdut.xbq1.dop)={vdd*0.500347}
+.nodeset v(xdut.xbq1.don)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.dcm)={vdd*0.136235}
+.nodeset v(xdut.xbq1.xcore.xdota.xc7.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xdota.xc8.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xdcmfb.xc1.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xdcmfb.xc2.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xdcmfb.tap1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xdcmfb.xc3.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xdcmfb.bot1)={vdd*0.136235}
+.nodeset v(xdut.xbq1.xcore.xdcmfb.tan1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xdcmfb.xc4.1)={vdd*0.500347}
 .nodeset v(xdut.xbq1.xcore.xdcmfb.tap2)={vdd*0.5}
 .nodeset v(xdut.xbq1.xcore.xdcmfb.xc5.1)={vdd*0.5}
-.nodeset v(xdut.xbq1.xcore.xdcmfb.bot2)={vdd*0.264557}
+.nodeset v(xdut.xbq1.xcore.xdcmfb.bot2)={vdd*0.3073}
 .nodeset v(xdut.xbq1.xcore.xdcmfb.tan2)={vdd*0.5}
 .nodeset v(xdut.xbq1.xcore.xdcmfb.xc6.1)={vdd*0.5}
-.nodeset v(xdut.xbq1.xcore.xbota.tail)={vdd*0.530597}
-.nodeset v(xdut.xbq1.xcore.xbota.foldn)={vdd*0.227398}
+.nodeset v(xdut.xbq1.xcore.xbota.tail)={vdd*0.616888}
+.nodeset v(xdut.xbq1.xcore.xbota.foldn)={vdd*0.609093}
 .nodeset v(xdut.xbq1.bsp)={vdd*0.25}
-.nodeset v(xdut.xbq1.xcore.xbota.foldp)={vdd*0.227398}
+.nodeset v(xdut.xbq1.xcore.xbota.foldp)={vdd*0.609093}
 .nodeset v(xdut.xbq1.bsn)={vdd*0.25}
-.nodeset v(xdut.xbq1.xcore.xbota.srcp)={vdd*0.85725}
-.nodeset v(xdut.xbq1.xcore.xbota.srcn)={vdd*0.85725}
-.nodeset v(xdut.b1p)={vdd*0.500273}
-.nodeset v(xdut.b1n)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.bcm)={vdd*0.147511}
-.nodeset v(xdut.xbq1.xcore.xbcmfb.xc1.1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xbcmfb.xc2.1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xbcmfb.tap1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xbcmfb.xc3.1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xbcmfb.bot1)={vdd*0.147511}
-.nodeset v(xdut.xbq1.xcore.xbcmfb.tan1)={vdd*0.500273}
-.nodeset v(xdut.xbq1.xcore.xbcmfb.xc4.1)={vdd*0.500273}
+.nodeset v(xdut.xbq1.xcore.xbota.srcp)={vdd*0.820688}
+.nodeset v(xdut.xbq1.xcore.xbota.srcn)={vdd*0.820688}
+.nodeset v(xdut.b1p)={vdd*0.500347}
+.nodeset v(xdut.b1n)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.bcm)={vdd*0.136238}
+.nodeset v(xdut.xbq1.xcore.xbota.xc7.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xbota.xc8.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xbcmfb.xc1.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xbcmfb.xc2.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xbcmfb.tap1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xbcmfb.xc3.1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xbcmfb.bot1)={vdd*0.136238}
+.nodeset v(xdut.xbq1.xcore.xbcmfb.tan1)={vdd*0.500347}
+.nodeset v(xdut.xbq1.xcore.xbcmfb.xc4.1)={vdd*0.500347}
 .nodeset v(xdut.xbq1.xcore.xbcmfb.tap2)={vdd*0.5}
 .nodeset v(xdut.xbq1.xcore.xbcmfb.xc5.1)={vdd*0.5}
-.nodeset v(xdut.xbq1.xcore.xbcmfb.bot2)={vdd*0.264557}
+.nodeset v(xdut.xbq1.xcore.xbcmfb.bot2)={vdd*0.3073}
 .nodeset v(xdut.xbq1.xcore.xbcmfb.tan2)={vdd*0.5}
 .nodeset v(xdut.xbq1.xcore.xbcmfb.xc6.1)={vdd*0.5}
 .nodeset v(xdut.xbq1.xs0.xbp1.1)={vdd*0.25}
@@ -598,48 +618,52 @@
 .nodeset v(xdut.xbq1.xs3.xjnr.1)={vdd*0.25}
 .nodeset v(xdut.xbq1.xs3.xfpr.1)={vdd*0.25}
 .nodeset v(xdut.xbq1.xs3.xfnr.1)={vdd*0.25}
-.nodeset v(xdut.xbq2.xcore.xdota.tail)={vdd*0.530597}
-.nodeset v(xdut.xbq2.xcore.xdota.foldn)={vdd*0.227403}
+.nodeset v(xdut.xbq2.xcore.xdota.tail)={vdd*0.616897}
+.nodeset v(xdut.xbq2.xcore.xdota.foldn)={vdd*0.609104}
 .nodeset v(xdut.xbq2.dsp)={vdd*0.25}
-.nodeset v(xdut.xbq2.xcore.xdota.foldp)={vdd*0.227403}
+.nodeset v(xdut.xbq2.xcore.xdota.foldp)={vdd*0.609104}
 .nodeset v(xdut.xbq2.dsn)={vdd*0.25}
-.nodeset v(xdut.xbq2.xcore.xdota.srcp)={vdd*0.857258}
-.nodeset v(xdut.xbq2.xcore.xdota.srcn)={vdd*0.857258}
-.nodeset v(xdut.xbq2.dop)={vdd*0.500548}
-.nodeset v(xdut.xbq2.don)={vdd*0.500548}
-.nodeset v(xdut.xbq2.xcore.dcm)={vdd*0.147513}
-.nodeset v(xdut.xbq2.xcore.xdcmfb.xc1.1)={vdd*0.500548}
-.nodeset v(xdut.xbq2.xcore.xdcmfb.xc2.1)={vdd*0.500548}
-.nodeset v(xdut.xbq2.xcore.xdcmfb.tap1)={vdd*0.500548}
-.nodeset v(xdut.xbq2.xcore.xdcmfb.xc3.1)={vdd*0.500548}
-.nodeset v(xdut.xbq2.xcore.xdcmfb.bot1)={vdd*0.147513}
-.nodeset v(xdut.xbq2.xcore.xdcmfb.tan1)={vdd*0.500548}
-.nodeset v(xdut.xbq2.xcore.xdcmfb.xc4.1)={vdd*0.500548}
+.nodeset v(xdut.xbq2.xcore.xdota.srcp)={vdd*0.820689}
+.nodeset v(xdut.xbq2.xcore.xdota.srcn)={vdd*0.820689}
+.nodeset v(xdut.xbq2.dop)={vdd*0.500694}
+.nodeset v(xdut.xbq2.don)={vdd*0.500694}
+.nodeset v(xdut.xbq2.xcore.dcm)={vdd*0.136236}
+.nodeset v(xdut.xbq2.xcore.xdota.xc7.1)={vdd*0.500694}
+.nodeset v(xdut.xbq2.xcore.xdota.xc8.1)={vdd*0.500694}
+.nodeset v(xdut.xbq2.xcore.xdcmfb.xc1.1)={vdd*0.500694}
+.nodeset v(xdut.xbq2.xcore.xdcmfb.xc2.1)={vdd*0.500694}
+.nodeset v(xdut.xbq2.xcore.xdcmfb.tap1)={vdd*0.500694}
+.nodeset v(xdut.xbq2.xcore.xdcmfb.xc3.1)={vdd*0.500694}
+.nodeset v(xdut.xbq2.xcore.xdcmfb.bot1)={vdd*0.136236}
+.nodeset v(xdut.xbq2.xcore.xdcmfb.tan1)={vdd*0.500694}
+.nodeset v(xdut.xbq2.xcore.xdcmfb.xc4.1)={vdd*0.500694}
 .nodeset v(xdut.xbq2.xcore.xdcmfb.tap2)={vdd*0.5}
 .nodeset v(xdut.xbq2.xcore.xdcmfb.xc5.1)={vdd*0.5}
-.nodeset v(xdut.xbq2.xcore.xdcmfb.bot2)={vdd*0.264557}
+.nodeset v(xdut.xbq2.xcore.xdcmfb.bot2)={vdd*0.3073}
 .nodeset v(xdut.xbq2.xcore.xdcmfb.tan2)={vdd*0.5}
 .nodeset v(xdut.xbq2.xcore.xdcmfb.xc6.1)={vdd*0.5}
-.nodeset v(xdut.xbq2.xcore.xbota.tail)={vdd*0.530597}
-.nodeset v(xdut.xbq2.xcore.xbota.foldn)={vdd*0.227399}
+.nodeset v(xdut.xbq2.xcore.xbota.tail)={vdd*0.61691}
+.nodeset v(xdut.xbq2.xcore.xbota.foldn)={vdd*0.609118}
 .nodeset v(xdut.xbq2.bsp)={vdd*0.25}
-.nodeset v(xdut.xbq2.xcore.xbota.foldp)={vdd*0.227399}
+.nodeset v(xdut.xbq2.xcore.xbota.foldp)={vdd*0.609118}
 .nodeset v(xdut.xbq2.bsn)={vdd*0.25}
-.nodeset v(xdut.xbq2.xcore.xbota.srcp)={vdd*0.85725}
-.nodeset v(xdut.xbq2.xcore.xbota.srcn)={vdd*0.85725}
-.nodeset v(xdut.b2p)={vdd*0.500273}
-.nodeset v(xdut.b2n)={vdd*0.500273}
-.nodeset v(xdut.xbq2.xcore.bcm)={vdd*0.147508}
-.nodeset v(xdut.xbq2.xcore.xbcmfb.xc1.1)={vdd*0.500273}
-.nodeset v(xdut.xbq2.xcore.xbcmfb.xc2.1)={vdd*0.500273}
-.nodeset v(xdut.xbq2.xcore.xbcmfb.tap1)={vdd*0.500273}
-.nodeset v(xdut.xbq2.xcore.xbcmfb.xc3.1)={vdd*0.500273}
-.nodeset v(xdut.xbq2.xcore.xbcmfb.bot1)={vdd*0.147508}
-.nodeset v(xdut.xbq2.xcore.xbcmfb.tan1)={vdd*0.500273}
-.nodeset v(xdut.xbq2.xcore.xbcmfb.xc4.1)={vdd*0.500273}
+.nodeset v(xdut.xbq2.xcore.xbota.srcp)={vdd*0.820688}
+.nodeset v(xdut.xbq2.xcore.xbota.srcn)={vdd*0.820688}
+.nodeset v(xdut.b2p)={vdd*0.500347}
+.nodeset v(xdut.b2n)={vdd*0.500347}
+.nodeset v(xdut.xbq2.xcore.bcm)={vdd*0.136233}
+.nodeset v(xdut.xbq2.xcore.xbota.xc7.1)={vdd*0.500347}
+.nodeset v(xdut.xbq2.xcore.xbota.xc8.1)={vdd*0.500347}
+.nodeset v(xdut.xbq2.xcore.xbcmfb.xc1.1)={vdd*0.500347}
+.nodeset v(xdut.xbq2.xcore.xbcmfb.xc2.1)={vdd*0.500347}
+.nodeset v(xdut.xbq2.xcore.xbcmfb.tap1)={vdd*0.500347}
+.nodeset v(xdut.xbq2.xcore.xbcmfb.xc3.1)={vdd*0.500347}
+.nodeset v(xdut.xbq2.xcore.xbcmfb.bot1)={vdd*0.136233}
+.nodeset v(xdut.xbq2.xcore.xbcmfb.tan1)={vdd*0.500347}
+.nodeset v(xdut.xbq2.xcore.xbcmfb.xc4.1)={vdd*0.500347}
 .nodeset v(xdut.xbq2.xcore.xbcmfb.tap2)={vdd*0.5}
 .nodeset v(xdut.xbq2.xcore.xbcmfb.xc5.1)={vdd*0.5}
-.nodeset v(xdut.xbq2.xcore.xbcmfb.bot2)={vdd*0.264557}
+.nodeset v(xdut.xbq2.xcore.xbcmfb.bot2)={vdd*0.3073}
 .nodeset v(xdut.xbq2.xcore.xbcmfb.tan2)={vdd*0.5}
 .nodeset v(xdut.xbq2.xcore.xbcmfb.xc6.1)={vdd*0.5}
 .nodeset v(xdut.xbq2.xs0.xbp1.1)={vdd*0.25}
@@ -981,20 +1005,20 @@
 .nodeset v(xdut.xbq2.xs3.xfpr.1)={vdd*0.25}
 .nodeset v(xdut.xbq2.xs3.xfnr.1)={vdd*0.25}
 .nodeset v(xdut.xcmp.strobeb)={vdd*1}
-.nodeset v(xdut.xcmp.tail)={vdd*0.594106}
-.nodeset v(xdut.xcmp.xa)={vdd*4.402e-08}
-.nodeset v(xdut.xcmp.xb)={vdd*4.402e-08}
+.nodeset v(xdut.xcmp.tail)={vdd*0.594167}
+.nodeset v(xdut.xcmp.xa)={vdd*4.40181e-08}
+.nodeset v(xdut.xcmp.xb)={vdd*4.40181e-08}
 .nodeset v(xdut.xcmp.oa)={vdd*1.91125e-08}
 .nodeset v(xdut.xcmp.ob)={vdd*1.95898e-08}
 .nodeset v(xdut.xcmp.x2.net1)={vdd*1}
 .nodeset v(xdut.xcmp.x3.net1)={vdd*1}
 .nodeset v(xdut.xsign.sump)={vdd*0.25}
 .nodeset v(xdut.xsign.xcs1a.1)={vdd*0.25}
-.nodeset v(xdut.xsign.samplep)={vdd*0.500273}
+.nodeset v(xdut.xsign.samplep)={vdd*0.500347}
 .nodeset v(xdut.xsign.xcs1b.1)={vdd*0.25}
 .nodeset v(xdut.xsign.sumn)={vdd*0.25}
 .nodeset v(xdut.xsign.xcs2a.1)={vdd*0.25}
-.nodeset v(xdut.xsign.samplen)={vdd*0.500273}
+.nodeset v(xdut.xsign.samplen)={vdd*0.500347}
 .nodeset v(xdut.xsign.xcs2b.1)={vdd*0.25}
 .nodeset v(xdut.xsign.xg1.net4)={vdd*1}
 .nodeset v(xdut.xsign.xg1.net2)={vdd*2.14159e-08}
@@ -1005,28 +1029,30 @@
 .nodeset v(xdut.xsign.virtp)={vdd*0.25}
 .nodeset v(xdut.xsign.virtn)={vdd*0.25}
 .nodeset v(xdut.xsign.xcf1a.1)={vdd*0.25}
-.nodeset v(rectn)={vdd*0.992583}
+.nodeset v(rectn)={vdd*0.999992}
 .nodeset v(xdut.xsign.xcf1b.1)={vdd*0.25}
 .nodeset v(xdut.xsign.xcf2a.1)={vdd*0.25}
-.nodeset v(rectp)={vdd*0.992583}
+.nodeset v(rectp)={vdd*0.999992}
 .nodeset v(xdut.xsign.xcf2b.1)={vdd*0.25}
-.nodeset v(xdut.xsign.xa.tail)={vdd*0.530625}
-.nodeset v(xdut.xsign.xa.foldn)={vdd*0.236009}
-.nodeset v(xdut.xsign.xa.foldp)={vdd*0.236009}
-.nodeset v(xdut.xsign.xa.srcp)={vdd*0.993558}
-.nodeset v(xdut.xsign.xa.srcn)={vdd*0.993558}
-.nodeset v(xdut.xsign.cmfb)={vdd*0.147551}
-.nodeset v(xdut.xsign.xcm.xc1.1)={vdd*0.992583}
-.nodeset v(xdut.xsign.xcm.xc2.1)={vdd*0.992583}
-.nodeset v(xdut.xsign.xcm.tap1)={vdd*0.992583}
-.nodeset v(xdut.xsign.xcm.xc3.1)={vdd*0.992583}
-.nodeset v(xdut.xsign.xcm.bot1)={vdd*0.147551}
-.nodeset v(xdut.xsign.xcm.tan1)={vdd*0.992583}
-.nodeset v(xdut.xsign.xcm.xc4.1)={vdd*0.992583}
+.nodeset v(xdut.xsign.xa.tail)={vdd*0.616938}
+.nodeset v(xdut.xsign.xa.foldn)={vdd*0.609149}
+.nodeset v(xdut.xsign.xa.foldp)={vdd*0.609149}
+.nodeset v(xdut.xsign.xa.srcp)={vdd*0.999992}
+.nodeset v(xdut.xsign.xa.srcn)={vdd*0.999992}
+.nodeset v(xdut.xsign.cmfb)={vdd*0.136237}
+.nodeset v(xdut.xsign.xa.xc7.1)={vdd*0.999992}
+.nodeset v(xdut.xsign.xa.xc8.1)={vdd*0.999992}
+.nodeset v(xdut.xsign.xcm.xc1.1)={vdd*0.999992}
+.nodeset v(xdut.xsign.xcm.xc2.1)={vdd*0.999992}
+.nodeset v(xdut.xsign.xcm.tap1)={vdd*0.999992}
+.nodeset v(xdut.xsign.xcm.xc3.1)={vdd*0.999992}
+.nodeset v(xdut.xsign.xcm.bot1)={vdd*0.136238}
+.nodeset v(xdut.xsign.xcm.tan1)={vdd*0.999992}
+.nodeset v(xdut.xsign.xcm.xc4.1)={vdd*0.999992}
 .nodeset v(xdut.xsign.xcm.tap2)={vdd*0.5}
 .nodeset v(xdut.xsign.xcm.xc5.1)={vdd*0.5}
-.nodeset v(xdut.xsign.xcm.bot2)={vdd*0.264557}
+.nodeset v(xdut.xsign.xcm.bot2)={vdd*0.3073}
 .nodeset v(xdut.xsign.xcm.tan2)={vdd*0.5}
 .nodeset v(xdut.xsign.xcm.xc6.1)={vdd*0.5}
-.nodeset v(xcrp.1)={vdd*0.992583}
-.nodeset v(xcrn.1)={vdd*0.992583}
+.nodeset v(xcrp.1)={vdd*0.999992}
+.nodeset v(xcrn.1)={vdd*0.999992}

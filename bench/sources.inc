@@ -2,16 +2,12 @@
 * sources.inc    Supply, clock, reset and input of the front-end benches
 * ----------------------------------------------------------------------------
 
-* KLU finds the operating point of the whole circuit where Sparse stalls.
+* Sparse finds the operating point of the whole circuit with the present
+* bias_gen, where KLU's gmin and source stepping end in NaN at every node.
 * Second-order gear with up to 100 iterations a step and a 1 Tohm shunt on
 * every node gets through more slot boundaries than the defaults did, but
 * the transient still stops at some clock edges with timestep too small.
-.options klu method=gear maxord=2 itl4=100 rshunt=1e12
-
-* Starting guesses for bias_gen, without which ss_cold found no operating
-* point (gmin and source stepping failed at the divider node vtop)
-.nodeset v(xdut.xbias.vtop)={0.75*vdd} v(xdut.vcmo)={vdd/2} v(xdut.vcmi)={vdd/4}
-.nodeset v(xdut.vbp)={vdd-0.5} v(xdut.vbn)=0.32 v(xdut.vbnc)=0.6 v(xdut.vbpc)={vdd-0.75}
+.options sparse method=gear maxord=2 itl4=100 rshunt=1e12
 
 .param period=23.9923225e-6
 .param tone_hz=1365 tone_volts=0.25 tone_stop=1 dc_volts=0 dc_at=1

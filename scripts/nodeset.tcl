@@ -80,8 +80,9 @@ if {[info exists argv0] && [file tail $argv0] eq "nodeset.tcl"} {
         puts $handle "* [file tail $output]    Starting guesses of the whole front end"
         puts $handle "* ----------------------------------------------------------------------------"
         puts $handle ""
-        puts $handle "* Written by scripts/nodeset.tcl from the tone preset's run at tt. Nodes that"
-        puts $handle "* no longer exist are ignored by ngspice with a warning."
+        puts $handle "* Written by scripts/nodeset.tcl from the tone preset's run at tt. A guess"
+        puts $handle "* on a node that no longer exists stops ngspice, so the file is written"
+        puts $handle "* again after a change of a block's nets."
         puts $handle [join $lines \n]
         close $handle
     } message]} {
