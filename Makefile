@@ -172,7 +172,7 @@ CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build
 # a run that fails still writes its log, so the table lists it
 crossings: all
 	@rm -f $(CROSS_LOGS)
-	$(MAKE) -j4 $(CROSS_LOGS)
+	$(MAKE) -j2 $(CROSS_LOGS)
 	tclsh scripts/crossings.tcl build/crossings signoff/hunvox.limits.toml bench/crossings.toml \
 	  "$(CROSS_BENCHES)" "$(CROSS_CORNERS)" > doc/crossings.md
 

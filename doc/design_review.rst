@@ -42,21 +42,22 @@ the fix and the test or run that covers it. A run named here is a bench of
      - ``make topology`` (DC step and offset checks on transistors, written
        and not run yet, about 96 master periods), the whole-circuit settle
        run at tt (channel 12 and 23 updates match equation 1a), scripts test
-       ``zero-at-dc``, the agreement row (not built yet)
+       ``zero-at-dc``, the agreement row (not built yet). ``make topology``
+       now runs to its end at every corner and fails on channel 1 (W10)
    * - R2
      - From rest channel 12 needs about 400 master periods to settle, so
        tone and burst measured onset ringing
      - Misses a row
      - Every slot's B and D preset with .ic to the settled state of the
        difference equations (scripts/stimulus.tcl)
-     - tone, long_burst
+     - tone, burst (``make long``)
    * - R3
      - 150 whole-circuit periods took about 26 minutes against 10 minutes
        per bench
      - Misses a row
      - Preset benches of 8 to 41 periods, 1 pF unit capacitors. Measured
-       cost is about 90 CPU seconds per master period, so burst, ringdown
-       and psrr run by ``make long`` and not in CI
+       cost was about 90 CPU seconds per master period. The review of the
+       first circuit (W2, W3) took this further
      - CPU time per master period in the README and in
        doc/notes/bench_cpu_time.md
    * - R4
@@ -99,7 +100,7 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Blocks the rectifier
      - SR latch after the StrongARM, crossing switches gated by p1e with q
        or qb
-     - threshold, long_burst
+     - threshold, burst (``make long``)
    * - R10
      - A shorted F left the output OTA's summing node up to 120 mV above
        vcmi
@@ -107,3 +108,183 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Output-side plates reset to vcmo and summing-side plates to vcmi, F
        and the sign stage's feedback capacitor to (vcmi, vcmo)
      - memory (summing_min_v), settle
+
+3. Review of the first circuit
+==============================
+
+The first whole circuit was reviewed by running it and its benches at
+every corner and by recomputing its CPU cost. The following table lists
+each finding with its failing case, its severity, the fix and the run or
+test that covers it. A finding whose run has not completed is marked
+uncovered, with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 10 27 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The standard-cell sequencer's flip-flops flipped inside the solver
+       with seq_clk steady (ss_cold, 48.37 us), clearing every B and D
+     - Blocks every whole-circuit row at ss_cold
+     - slot_seq runs in Icarus through d_cosim, bridged at its ports with
+       the cells' own edges. Every whole-circuit measurement fails when the
+       slot bus or the rectifier latch changes without its clock
+     - slot_seq in Icarus through d_cosim from its synthesised netlist on the
+       kit's cell models (make cosim). scripts/runcheck.tcl in every
+       whole-circuit post, tested on a record whose bus changes mid-period
+       (scripts/tests/test_runcheck.tcl). Settle at ss_cold did not finish,
+       so the ss_cold case is uncovered
+   * - W2
+     - 45 to 53 CPU s per whole-circuit period and 33 s per biquad 1
+       period on an idle core, ten times the estimate
+     - Misses rows
+     - Block deck with bench-driven slot phases, fewer clk_gen taps and
+       slot_drv stages, co-simulated sequencer, solver settings kept only
+       where outputs move by less than 0.1 mV
+     - Block deck 729 Newton iterations and 3.1 to 5.2 CPU s per period with
+       the cores shared (``make cpu``). Whole circuit 107 CPU s per period
+       with the cores shared, ten times its budget: uncovered, listed in
+       signoff/pending
+   * - W3
+     - ringdown, burst and psrr ran only by ``make long``, so sign-off had
+       no figure for resonance, function or psrr
+     - Misses rows
+     - Every row's bench under the name in the limits, in ``signoff run``
+     - ringdown, psrr, tone, power, memory and settle run in ``signoff run``.
+       burst stays out of CI at the measured cost (bench/long.toml):
+       partly covered
+   * - W4
+     - settle and memory presets of 0.5 V on every state drove ota c and
+       ota d past the rails, and settle still passed
+     - Figure means something else
+     - Presets from the settled state of a full-scale in-band tone, the
+       overload case labelled
+     - Presets from the settled state of each slot's own full-scale tone
+       (scripts/stimulus.tcl, scripts/preset.tcl), the overload level
+       labelled in every preset file, each OTA's largest excursion printed
+       by every whole-circuit post
+   * - W5
+     - psrr started every slot at zero, so offsets settling from the start
+       read 26 to 32 dB with no supply step at all
+     - Figure means something else
+     - Each seed runs with and without the step, and the figure comes from
+       their difference sample by sample
+     - psrr runs each seed with and without the step in one process
+       (scripts/psrr.tcl, scripts/tests/test_psrr.tcl). 64.5 dB worst of 16
+       seeds at tt on the schematic
+   * - W6
+     - A node that never moves settled in 0 us, so the collapsed ss_cold
+       run gave ota d 0.023 us
+     - Test cannot fail
+     - Each node settles to 0.1% of its own final value, the final value is
+       held to equation 1a within 1%, and a node that should move by 0.1 V
+       or more and does not fails
+     - scripts/settle.tcl with tests of a dead node, a railed node and a
+       swapped edge. The tt run fails it on ota c's final value (1.9% off
+       equation 1a), which is the OTA's finite gain (W15)
+   * - W7
+     - The OTA tail current fell to 5.07 uA at ss_cold (2.5 uA of slew
+       current per side), with 24 to 28 mV of Vds above Vdsat in the sinks
+     - Costs margin
+     - bias_gen holds the current at ss_cold, with 50 mV of saturation
+       margin at every corner
+     - Tail current 9.28, 9.28 and 9.20 uA at tt, ss_cold and ff_hot, source
+       and sink margins 59 mV or more (stability bench). Crossings of fast
+       transistors with slow passives give 6.9 uA, listed in
+       signoff/pending
+   * - W8
+     - Most measurement procedures had no test, and four deliberate slips
+       left the suite passing
+     - Tests cannot fail
+     - Known-answer, factor-of-2, swapped-edge and missing-input tests for
+       every procedure
+     - Tests for every measurement procedure in scripts/tests (192 tests in
+       scripts/tests/all.tcl)
+   * - W9
+     - The tone figure took the other slots' mean signed sample, so offsets
+       set it
+     - Figure means something else
+     - Each slot's level is its mean rectified amplitude, printed beside its
+       reference value
+     - post.tcl tone takes each slot's mean rectified amplitude beside its
+       reference value (scripts/tests/test_tone.tcl)
+   * - W10
+     - R1, R4, R7 and R10 were covered by runs that never finished
+     - Rows open without being shown
+     - topology, memory and settle run to their end at every corner asked
+     - topology runs to its end at every corner (``make topology``) and
+       fails on channel 1 (1.24 to 1.33 mV against 1 mV). memory and settle
+       do not yet run to their end at every corner: uncovered
+   * - W11
+     - Channel 1's U2 (2.05 pF) moves its DC output 4.8 times as far as
+       channel 12's for the same error charge
+     - Costs offset margin
+     - None yet. U2 stays swing-scaled, and B2, D2 and U2 grow together if
+       the offset row nears its budget
+     - The offset row (model, not built yet): uncovered
+   * - W12
+     - ``make run`` took 12 min 18 s and its PNG had no axes or units
+     - Costs the user
+     - Whole-circuit CPU budget, gnuplot plots with axes, units and a title
+     - gnuplot plots with axes, units and a title (``make run``). ``make run``
+       costs about 40 CPU minutes at the measured whole-circuit cost:
+       uncovered
+   * - W13
+     - A co-simulated sequencer starts unknown, and a reset empties every
+       preset
+     - Blocks the product
+     - A bench-only wrapper resets and clocks the sequencer in zero time,
+       and every preset bench fails when a B or D is more than 1% off its
+       preset after the first period
+     - rtl/slot_seq_preset.sv and the 1% preset check of scripts/preset.tcl
+       in every preset bench (scripts/tests/test_preset.tcl)
+   * - W14
+     - The CPU budgets did not add up to the CI time (131 CPU minutes, not
+       110)
+     - Misses rows
+     - A CI ledger per bench at 10 s per whole period and 3 s per block
+       period
+     - The CPU table of the README and CI wall time at each landing. The
+       whole-circuit budget is not met, so burst is outside CI
+   * - W15
+     - The first OTA's 61 dB moved f0 by -0.16% and Q by -3%, about 5.3%
+       of burst error before any other error
+     - Misses a row at every corner
+     - ota_fc gain of 70 dB or more over the full swing, or capacitor
+       ratios predistorted for the measured gain. Settling judged against
+       the node's own final value
+     - ota_fc gives 66.3 to 66.9 dB at the centre of the swing (bench
+       ota_gain, stability.gain_min_db). f0 of channel 12's biquad 1 is
+       0.13 to 0.16% low (ringdown). Gain and predistortion: uncovered
+   * - W16
+     - The OTA's sampled noise was 1.5 to 1.8 times the switch kT/C against
+       a budget of 0.5, leaving 58.6 dB at 1.08 V and 85 C
+     - Misses the range row
+     - More of the current in the input pair, less gm in the sinks and
+       sources, C_int sized with current and power
+     - bench ota_noise gives 0.47 to 0.48 of the switch kT/C at tt, ss_cold,
+       ff_hot and at 1.08 V, 85 C (an estimate from .noise), with 13 pF on
+       each OTA output
+   * - W17
+     - Growing channel 1's U2 alone drives ota c to five times its swing,
+       and no bench drives channel 1
+     - Misses channel 1's function
+     - U2 stays swing-scaled, and the preset generator fails any OTA that a
+       slot's own full-scale tone drives past full scale
+     - The preset generator fails any OTA over its 0.6 V swing for every
+       slot's own full-scale tone (scripts/tests/test_stimulus.tcl). Channel
+       1's U2 grown alone gives 2.73 V and fails
+   * - W18
+     - The stability margins were taken about a transient operating point
+       after every DC method failed
+     - Figure means something else
+     - Every plate of the frozen phase gets a DC path or a nodeset, and the
+       bench prints each OTA's output common mode and tail current
+     - The stability bench solves a true operating point at every corner and
+       prints each OTA's output common mode and tail current, failing when
+       they are off their settled levels

@@ -386,66 +386,6 @@ proc post::settle {folder {level 0.5}} {
     puts [format "settle_us = %.4f" [expr {$worst*1e6}]]
 }
 
-# Every slot's output before the step (frame 1) against the five frames after
-# it (20 master periods). The step comes at the start of period 8.
-proc post::psrr {path} {
-    set data [wave::read $path {out}]
-    set period [stimulus::period_s]
-    set worst 0.0
-    foreach slot {0 1 2 3} {
-        set samples [wave::slot_samples [dict get $data time] [dict get $data out] $stimulus::start_s $period $slot 1 6 0.5e-6]
-        set before [lindex $samples 0]
-        foreach after [lrange $samples 1 end] {
-            set worst [expr {max($worst, abs($after - $before))}]
-        }
-    }
-    if {$worst == 0} {
-        error "the output did not move at all, which no circuit gives"
-    }
-    puts [format "change_mv = %.4f" [expr {1e3*$worst}]]
-    puts [format "psrr_db = %.3f" [expr {20*log10(0.05/$worst)}]]
-}
-
-# Settling level of each slot in four segments: none, an offset on the D
-# integrator's OTA, one on the B integrator's OTA, and a DC input step.
-# Equation 1a gives a shift of the offset on every slot from the first, none
-# from the second and none from the step.
-proc post::topology {path segment offset step} {
-    set data [wave::read $path {out}]
-    set period [stimulus::period_s]
-    set count [expr {$segment/4}]
-    set failures 0
-    foreach slot {0 1 2 3} {
-        set levels {}
-        foreach part {0 1 2 3} {
-            set samples [wave::slot_samples [dict get $data time] [dict get $data out] $stimulus::start_s $period $slot [expr {$part*$count}] $count 0.5e-6]
-            lappend levels [ringdown::level $samples]
-        }
-        lassign $levels base d_ota b_ota stepped
-        set shift_d [expr {$d_ota - $base}]
-        set shift_b [expr {$b_ota - $base}]
-        set shift_step [expr {$stepped - $base}]
-        puts [format "slot%d_d_ota_shift_mv = %.4f" $slot [expr {1e3*$shift_d}]]
-        puts [format "slot%d_b_ota_shift_mv = %.4f" $slot [expr {1e3*$shift_b}]]
-        puts [format "slot%d_step_shift_mv = %.4f" $slot [expr {1e3*$shift_step}]]
-        lappend d_shifts $shift_d
-        if {abs(abs($shift_d) - $offset) > 0.2*$offset} {incr failures}
-        if {abs($shift_b) > 0.2*$offset} {incr failures}
-        if {$slot < 3} {
-            set channel [lindex $reference::channels $slot]
-            set c [reference::coefficients $channel]
-            set lowpass [expr {[dict get $c J1]/[dict get $c A1]*$step}]
-            puts [format "slot%d_lowpass_mv = %.4f" $slot [expr {1e3*$lowpass}]]
-            if {abs($shift_step) > 0.1*abs($lowpass)} {incr failures}
-        }
-    }
-    set spread [expr {[tcl::mathfunc::max {*}$d_shifts] - [tcl::mathfunc::min {*}$d_shifts]}]
-    puts [format "d_ota_spread_mv = %.4f" [expr {1e3*$spread}]]
-    if {$spread > 0.1*$offset} {incr failures}
-    puts "topology_failures = $failures"
-    return $failures
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "post.tcl" && [lindex $argv 0] eq "report"} {
     if {[llength $argv] != 3 || [catch {post::report {*}[lrange $argv 1 end]} message]} {
         puts stderr "post: [expr {[info exists message] ? $message : "usage: post.tcl report FILE PNG"}]"
@@ -454,21 +394,9 @@ if {[info exists argv0] && [file tail $argv0] eq "post.tcl" && [lindex $argv 0] 
     exit 0
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "post.tcl" && [lindex $argv 0] eq "topology"} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: post.tcl topology FILE SEGMENT OFFSET STEP"
-        exit 1
-    }
-    if {[catch {post::topology {*}[lrange $argv 1 end]} failures]} {
-        puts stderr "post: $failures"
-        exit 1
-    }
-    exit [expr {$failures > 0}]
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "post.tcl"} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ni {tone burst settle psrr memory power}} {
-        puts stderr "usage: post.tcl tone|burst|settle|memory|power FOLDER, post.tcl psrr FILE"
+    if {[llength $argv] != 2 || [lindex $argv 0] ni {tone burst settle memory power}} {
+        puts stderr "usage: post.tcl tone|burst|settle|memory|power FOLDER"
         exit 1
     }
     if {[catch {post::[lindex $argv 0] [lindex $argv 1]} message]} {

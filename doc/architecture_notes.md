@@ -12,6 +12,13 @@ The design follows the plan's blocks, phases and boundary order. It departs from
 | Unit capacitor | 0.5 pF or more | 1 pF (25.77 um square) | halves the number of units (658 in both biquads) for simulation and extraction, with 0.04% matching per unit |
 | J of biquad 2 | sampled | connected straight from ota b's held output in p1 | ota b holds the slot's output through p1, so J2 needs no sampling phase, and its delay is the z^-1 of equation 1a |
 | slot_drv stages | fewer stages | the buffered complements are kept | a driver without sg13g2_buf_4 held the boundary order, but the whole circuit's operating point failed with it (doc/notes/slot_drv.md) |
+| ota_fc output load | none in the cell | 13 pF of MIM on each output | the load narrows the noise bandwidth, which brings the sampled OTA noise to 0.47 of the switch kT/C (doc/notes/ota_noise_estimate.md). It adds about 0.087 mm2 of MIM for five OTAs |
+| bias_gen core | beta multiplier | beta multiplier in weak inversion on a stacked diode, eight rppd units | the first core's current fell by a third at ss_cold. The stacked diode's Vgs and the PTAT term cancel at the three corners (doc/notes/bias_corner_current.md) |
+| ota_fc gain | 70 dB over the swing, or predistorted ratios | 66.3 to 66.9 dB at the centre, ratios not predistorted | NMOS cascodes of this kit give gm/gds near 40 at any length. The resonance row is met with f0 0.13 to 0.16% low (doc/notes/ota_gain_swing.md) |
+| Whole-circuit solver | KLU | Sparse | with the present bias_gen, KLU's gmin and source stepping ended in NaN at every node and Sparse converged (doc/notes/whole_circuit_convergence.md) |
+| Netlist of biquad 1 in the whole circuit | extracted once drawn | schematic | no operating point was found with the extraction in the whole circuit. The block benches of signoff/biquad1.toml simulate the extraction |
+| burst bench | in CI | bench/long.toml, run by make long | 41 whole-circuit periods take over an hour a corner at the measured cost |
+| Biquad 1 floorplan | about 0.2 mm2 of MIM | one row of regions, each a device row under a channel of tracks under its capacitors, 5,683 by 261 um | a first cut that passes DRC and LVS. Every net has one Metal4 track, differential pairs side by side between shields tied to vss |
 | Whole-circuit presets of memory and settle | every state of a slot at one level | each slot's state at the peak of its own full-scale in-band tone, scaled by the deck's level | the same level on every state drove ota c and ota d past full scale |
 
 The whole-circuit benches and the clocks bench co-simulate slot_seq from its synthesised gate netlist on the kit's cell models, as planned (doc/notes/sequencer_cosimulation.md).

@@ -21,3 +21,9 @@ The transient still stops at some edges: tone and burst at tt at 311.98 us (mast
 ## 5. Operating point with the co-simulated sequencer
 
 With the sequencer co-simulated, the tone preset's operating point converged by dynamic gmin stepping at tt, but the settle and memory presets did not: dynamic and true gmin stepping and source stepping failed, and the transient operating point ended in a singular matrix at bias_gen's vtop and NaN at every node. bench/nodeset.inc now gives every node of the front end a starting guess from the tone preset's solution at tt, scaled with vdd (scripts/nodeset.tcl, written from the cpu_whole run). With it the settle preset's operating point converged by dynamic gmin stepping at tt (a copy of the settle deck cut to 0.3 us). The guesses name nodes of the present netlists, and ngspice ignores those that no longer exist, so they are written again after a change of a block.
+
+## After the bias and OTA redesign
+
+With the weak-inversion bias_gen and the loaded ota_fc, the tone preset's operating point failed under KLU. Dynamic gmin stepping, true gmin stepping and source stepping failed, and the transient operating point stopped with a singular matrix at bias_gen's node rs7 and NaN at every node. The same happened with the starting guesses of bench/nodeset.inc, with guesses from a converged run of the new bias, with noopiter, with more source steps and with spice3 gmin stepping. Sparse found the operating point by dynamic gmin stepping (a copy of the tone deck cut to 0.3 us, `signoff sim` at tt), so bench/sources.inc selects Sparse, and bench/nodeset.inc was written again from that run by scripts/nodeset.tcl.
+
+With biquad 1's extraction in the whole circuit, the same deck on Sparse failed again in every method and ended in NaN at every node after 8.5 CPU minutes. The whole-circuit benches therefore simulate biquad 1's schematic, and signoff/biquad1.toml simulates its extraction on the block deck. The cause is not found yet.
