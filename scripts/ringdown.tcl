@@ -27,7 +27,7 @@ proc ringdown::predict {samples} {
             lset v $i [expr {[lindex $v $i] + [lindex $row $i]*$y}]
         }
     }
-    solve3 $m $v
+    solve $m $v
 }
 
 proc ringdown::fit {samples sample_hz {least 8}} {
@@ -52,16 +52,17 @@ proc ringdown::level {samples} {
 }
 
 # Gaussian elimination with partial pivoting
-proc ringdown::solve3 {m v} {
-    for {set k 0} {$k < 3} {incr k} {
+proc ringdown::solve {m v {flat "the ring-down is flat, so no pole can be fitted"}} {
+    set size [llength $v]
+    for {set k 0} {$k < $size} {incr k} {
         set pivot $k
-        for {set i [expr {$k+1}]} {$i < 3} {incr i} {
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
             if {abs([lindex $m $i $k]) > abs([lindex $m $pivot $k])} {
                 set pivot $i
             }
         }
         if {abs([lindex $m $pivot $k]) < 1e-300} {
-            error "the ring-down is flat, so no pole can be fitted"
+            error $flat
         }
         set row [lindex $m $k]
         lset m $k [lindex $m $pivot]
@@ -69,18 +70,18 @@ proc ringdown::solve3 {m v} {
         set value [lindex $v $k]
         lset v $k [lindex $v $pivot]
         lset v $pivot $value
-        for {set i [expr {$k+1}]} {$i < 3} {incr i} {
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
             set factor [expr {[lindex $m $i $k]/[lindex $m $k $k]}]
-            for {set j $k} {$j < 3} {incr j} {
+            for {set j $k} {$j < $size} {incr j} {
                 lset m $i $j [expr {[lindex $m $i $j] - $factor*[lindex $m $k $j]}]
             }
             lset v $i [expr {[lindex $v $i] - $factor*[lindex $v $k]}]
         }
     }
-    set x [lrepeat 3 0.0]
-    for {set i 2} {$i >= 0} {incr i -1} {
+    set x [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
         set sum [lindex $v $i]
-        for {set j [expr {$i+1}]} {$j < 3} {incr j} {
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
             set sum [expr {$sum - [lindex $m $i $j]*[lindex $x $j]}]
         }
         lset x $i [expr {$sum/[lindex $m $i $i]}]

@@ -69,50 +69,12 @@ proc topology::joint_levels {parts} {
     if {$equations < $size} {
         error "$equations equations cannot fit $size unknowns"
     }
-    set x [solve $m $v]
+    set x [ringdown::solve $m $v "the samples are flat, so no level can be fitted"]
     set gain [expr {1.0 - [lindex $x 0] - [lindex $x 1]}]
     if {abs($gain) < 1e-9} {
         error "the ring has a pole at DC, so it settles nowhere"
     }
     lmap d [lrange $x 2 end] {expr {$d/$gain}}
-}
-
-# Gaussian elimination with partial pivoting
-proc topology::solve {m v} {
-    set size [llength $v]
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            if {abs([lindex $m $i $k]) > abs([lindex $m $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $m $pivot $k]) < 1e-300} {
-            error "the samples are flat, so no level can be fitted"
-        }
-        set row [lindex $m $k]
-        lset m $k [lindex $m $pivot]
-        lset m $pivot $row
-        set value [lindex $v $k]
-        lset v $k [lindex $v $pivot]
-        lset v $pivot $value
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set factor [expr {[lindex $m $i $k]/[lindex $m $k $k]}]
-            for {set j $k} {$j < $size} {incr j} {
-                lset m $i $j [expr {[lindex $m $i $j] - $factor*[lindex $m $k $j]}]
-            }
-            lset v $i [expr {[lindex $v $i] - $factor*[lindex $v $k]}]
-        }
-    }
-    set x [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $v $i]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $m $i $j]*[lindex $x $j]}]
-        }
-        lset x $i [expr {$sum/[lindex $m $i $i]}]
-    }
-    return $x
 }
 
 # Low-pass level J1/A1 times the step, where equation 1a's bandpass output

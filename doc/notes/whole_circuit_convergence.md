@@ -20,7 +20,7 @@ The transient still stops at some edges: tone and burst at tt at 311.98 us (mast
 
 ## 5. Operating point with the co-simulated sequencer
 
-With the sequencer co-simulated, the tone preset's operating point converged by dynamic gmin stepping at tt, but the settle and memory presets did not: dynamic and true gmin stepping and source stepping failed, and the transient operating point ended in a singular matrix at bias_gen's vtop and NaN at every node. bench/nodeset.inc now gives every node of the front end a starting guess from the tone preset's solution at tt, scaled with vdd (scripts/nodeset.tcl, written from the cpu_whole run). With it the settle preset's operating point converged by dynamic gmin stepping at tt (a copy of the settle deck cut to 0.3 us). The guesses name nodes of the present netlists, and ngspice ignores those that no longer exist, so they are written again after a change of a block.
+With the sequencer co-simulated, the tone preset's operating point converged by dynamic gmin stepping at tt, but the settle and memory presets did not: dynamic and true gmin stepping and source stepping failed, and the transient operating point ended in a singular matrix at bias_gen's vtop and NaN at every node. bench/nodeset.inc now gives every node of the front end a starting guess from the tone preset's solution at tt, scaled with vdd (scripts/nodeset.tcl, written from the cpu_whole run). With it the settle preset's operating point converged by dynamic gmin stepping at tt (a copy of the settle deck cut to 0.3 us). The guesses name nodes of the present netlists, and a guess on a node that no longer exists stops ngspice with a .nodeset syntax error, so they are written again after a change of a block.
 
 ## After the bias and OTA redesign
 
