@@ -165,7 +165,7 @@ clean:
 
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_bcs ff_wcs tt_hot_lv
 CROSS_BENCHES := stability startup threshold ringdown
-CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)@$(c).log))
+CROSS_LOGS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b)@$(c).txt))
 
 .PHONY: crossings
 
@@ -176,7 +176,7 @@ crossings: all
 	tclsh scripts/crossings.tcl build/crossings signoff/hunvox.limits.toml bench/crossings.toml \
 	  "$(CROSS_BENCHES)" "$(CROSS_CORNERS)" > doc/crossings.md
 
-build/crossings/%.log:
+build/crossings/%.txt:
 	@mkdir -p $(@D)
 	-signoff sim bench/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit=$$?" >> $@

@@ -130,7 +130,7 @@ proc crossings::table {folder limitsPath benches corners} {
             if {[dict exists $row max]} {lappend bound "<= [dict get $row max]"}
             set cells {}
             foreach corner $corners {
-                lassign [figures [file join $folder $bench@$corner.log] $bench] status figures
+                lassign [figures [file join $folder $bench@$corner.txt] $bench] status figures
                 lassign [judge $status $figures $name $row] shown verdict
                 if {$verdict eq "fail"} {
                     incr failures

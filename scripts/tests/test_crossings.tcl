@@ -15,7 +15,7 @@ test limits-read {rows and bounds are read, the stretch row is left out} -body {
 } -result {2 100 60}
 
 test figures-read {figures of the bench's own line} -body {
-    lassign [crossings::figures [file join $cases startup@hot.log] startup] status figures
+    lassign [crossings::figures [file join $cases startup@hot.txt] startup] status figures
     list $status [dict get $figures start_us]
 } -result {0 23.244}
 
@@ -45,11 +45,11 @@ test missing-log {a missing log fails} -body {
 } -returnCodes error -match glob -result {no log*}
 
 test garbled-log {a figure that is no number fails} -body {
-    crossings::figures [file join $cases garbled@hot.log] garbled
+    crossings::figures [file join $cases garbled@hot.txt] garbled
 } -returnCodes error -match glob -result {*not a number*}
 
 test no-exit-line {a log cut before its exit line fails} -body {
-    set path [makeFile "startup hot: start_us=1" cut@hot.log]
+    set path [makeFile "startup hot: start_us=1" cut@hot.txt]
     crossings::figures $path startup
 } -returnCodes error -match glob -result {no exit status*}
 
@@ -58,7 +58,7 @@ test unknown-bench {a bench that no limit names fails} -body {
 } -returnCodes error -match glob -result {no limit names*}
 
 test worst-of-lines {the worst of several lines is judged, in either order} -body {
-    lassign [crossings::figures [file join $cases startup@ramps.log] startup] status figures
+    lassign [crossings::figures [file join $cases startup@ramps.txt] startup] status figures
     set row {figure startup.start_us max 20}
     list [crossings::judge $status $figures start_us $row] \
          [crossings::judge 0 {start_us {0.3 20.5}} start_us $row] \
