@@ -52,30 +52,41 @@ proc crossings::limits {path} {
 # Run logs
 # ----------------------------------------------------------------------------
 
-# Figures of one signoff sim log as a dict, from its 'BENCH CORNER: a=1, b=2'
-# lines. The log ends with the 'exit=N' line written by the Makefile.
-proc crossings::figures {path bench} {
-    if {![file readable $path]} {
-        error "no log $path"
+# Values of one signoff sim run as a dict of row name to its list of values
+# (one a ramp, supply or sample), from the run's spec/values.csv. The exit
+# status comes from the 'exit=N' line that the Makefile writes to its log.
+proc crossings::figures {folder run} {
+    set log [file join $folder $run.txt]
+    if {![file readable $log]} {
+        error "no log $log"
     }
-    set handle [open $path]
+    set handle [open $log]
     set text [read $handle]
     close $handle
     if {![regexp -line {^exit=(\d+)$} $text -> status]} {
-        error "no exit status in $path"
+        error "no exit status in $log"
     }
     set figures {}
-    foreach line [split $text \n] {
-        if {![regexp "^$bench \[^:\]+: (.*)$" $line -> pairs]} continue
-        foreach pair [split $pairs ,] {
-            if {![regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
-                error "unparsed figure '$pair' in $path"
-            }
-            if {![string is double -strict $value]} {
-                error "figure $name is not a number ($value) in $path"
-            }
-            dict lappend figures $name $value
+    set table [file join $folder $run spec values.csv]
+    if {![file readable $table]} {
+        return [list $status $figures]
+    }
+    set handle [open $table]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "unknown header in $table"
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "unparsed line '$line' in $table"
         }
+        lassign $fields row where value
+        if {![string is double -strict $value]} {
+            error "row $row is not a number ($value) in $table"
+        }
+        dict lappend figures $row $value
     }
     list $status $figures
 }
@@ -84,14 +95,14 @@ proc crossings::figures {path bench} {
 # Verdicts
 # ----------------------------------------------------------------------------
 
-# One cell of the table for a figure: its worst value over the run's lines
-# (ramps, supplies) and whether it meets the limit. A run that failed or
-# printed no such figure is a failure.
+# One cell of the table for a row: its worst value over the run's ramps,
+# supplies or samples, and whether it meets the limit. A row with no value
+# is a failure, and says whether the run itself failed.
 proc crossings::judge {status figures name limit} {
-    if {$status != 0} {
-        return [list "run failed (exit $status)" fail]
-    }
     if {![dict exists $figures $name]} {
+        if {$status != 0} {
+            return [list "no figure (run exit $status)" fail]
+        }
         return [list "not printed" fail]
     }
     set values [dict get $figures $name]
@@ -124,14 +135,14 @@ proc crossings::table {folder limitsPath benches corners} {
             error "no limit names a figure of bench $bench"
         }
         foreach row $wanted {
-            set name [lindex [split [dict get $row figure] .] 1]
+            set name [dict get $row name]
             set bound {}
             if {[dict exists $row min]} {lappend bound ">= [dict get $row min]"}
             if {[dict exists $row max]} {lappend bound "<= [dict get $row max]"}
             set cells {}
             foreach corner $corners {
-                lassign [figures [file join $folder $bench@$corner.txt] $bench] status figures
-                lassign [judge $status $figures $name $row] shown verdict
+                lassign [figures $folder $bench@$corner] status figures
+                lassign [judge $status $figures [dict get $row name] $row] shown verdict
                 if {$verdict eq "fail"} {
                     incr failures
                     set shown "$shown (missed)"
