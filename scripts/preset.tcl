@@ -7,37 +7,16 @@ source [file join [file dirname [info script]] stimulus.tcl]
 namespace eval preset {
     # a preset state may be off by this share of full scale after period 0
     variable tolerance 0.01
-
-    # in-band tones whose settled peak sets a slot's full-scale state
-    variable tones {0 250 1 1365 2 3894 3 1365}
 }
 
-# State {v1 v2 v3 v4} of a slot when its own in-band tone, settled, puts ota d
-# at its peak, scaled so that ota d reads full scale
-proc preset::full_scale_state {slot} {
-    variable tones
-    set channel [lindex $reference::channels $slot]
-    set inputs [reference::tone_inputs $slot 1.0 [dict get $tones $slot] 0.0 [stimulus::sampled_s] 0 3000]
-    set run [reference::run [reference::coefficients $channel] {0 0 0 0} $inputs]
-    set best {}
-    set peak 0.0
-    foreach state [lrange $run 2000 end] {
-        if {abs([lindex $state 3]) > $peak} {
-            set peak [expr {abs([lindex $state 3])}]
-            set best $state
-        }
-    }
-    set scale [expr {$stimulus::full_scale/[lindex $best 3]}]
-    lmap v $best {expr {$v*$scale}}
-}
-
-# Fixed presets of the co-simulated benches, as expressions of the deck's
-# level (full scale at 0.5): memory holds channel 12 at its full-scale
-# state, settle also channel 23 at the negative of its own
+# Fixed presets of the co-simulated benches, in the deck's level (full scale
+# at 0.5), which stimulus.tcl scales by each slot's full-scale state: memory
+# holds channel 12 at its full-scale state, settle also channel 23 at the
+# negative of its own
 proc preset::fixed {name} {
     set zero {0 0 0 0}
-    set ch12 [lmap v [full_scale_state 1] {format "level*(%.6f)" [expr {$v/$stimulus::full_scale}]}]
-    set ch23 [lmap v [full_scale_state 2] {format "level*(%.6f)" [expr {-$v/$stimulus::full_scale}]}]
+    set ch12 {level level level level}
+    set ch23 {-level -level -level -level}
     switch -- $name {
         memory  { list $zero $ch12 $zero $zero }
         settle  { list $zero $ch12 $ch23 $zero }
@@ -48,24 +27,10 @@ proc preset::fixed {name} {
 # Every slot's {v1 v2 v3 v4} at time 0, with the deck's parameters in values
 proc preset::states {name {values {}}} {
     if {$name in {memory settle}} {
-        set states {}
-        foreach state [fixed $name] {
-            lappend states [lmap v $state {value $v $values}]
-        }
-        return $states
+        return [stimulus::state_values [fixed $name] $values]
     }
     set s [stimulus::bench $name]
     stimulus::settled [dict get $s hz] [dict get $s amplitude] [dict get $s phase] 2000
-}
-
-proc preset::value {word values} {
-    dict for {parameter number} $values {
-        set word [string map [list $parameter $number] $word]
-    }
-    if {[catch {expr "1.0*($word)"} number] || ![string is double -strict $number]} {
-        error "no value for the preset state $word"
-    }
-    return $number
 }
 
 # States at the end of period 0, in which slot 0 takes one sample. Benches

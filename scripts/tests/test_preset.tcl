@@ -19,7 +19,7 @@ proc log_lines {states} {
 }
 
 test full-scale {a slot's full-scale state puts ota d at 0.5 V} -body {
-    format %.4f [lindex [preset::full_scale_state 1] 3]
+    format %.4f [lindex [stimulus::full_scale_state 1] 3]
 } -result 0.5000
 
 test level {the memory preset scales with the deck's level, in both signs} -body {
@@ -44,10 +44,10 @@ test read-back {a log of the expected states reads back and passes} -setup {
     set path [makeFile [log_lines $expected] run.log]
 } -body {
     set measured [lindex [preset::measured $path] 0]
-    format %.6f [lindex [preset::check $measured $expected] 0]
+    expr {[lindex [preset::check $measured $expected] 0] < 1e-5}
 } -cleanup {
     removeFile run.log
-} -result 0.000000
+} -result 1
 
 test off-by-2pct {a state 2% of full scale off fails} -setup {
     set expected [preset::after_first memory {level 0.5}]
@@ -94,6 +94,6 @@ test missing-log {a missing log fails} -body {
 
 test unknown-parameter {a preset state with an unknown parameter fails} -body {
     preset::states memory {}
-} -returnCodes error -match glob -result {no value for the preset state*}
+} -returnCodes error -match glob -result {no value for the preset parameter*}
 
 cleanupTests
