@@ -31,31 +31,52 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 ## 2. Results
 
-Every figure below comes from a transistor-level run of the schematic netlists (no layout is drawn yet), with the command named in the last column. The limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`.
+Biquad 1's core is drawn and passes DRC (every required rule) and LVS in signoff/biquad1.toml. The whole-circuit benches still simulate biquad 1's schematic, because no operating point of the whole circuit was found with the extraction in it (doc/notes/whole_circuit_convergence.md). Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`.
 
-The following table gives each row's worst figure. "CI run" is `bash .ci/run` in a clean clone of commit 44920d6 (signoff sim outputs under build/signoff/hunvox/spec), "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER` on the commit named. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow) and ff_hot (1.32 V, 85 C, fast).
+In the following table "CI" is `bash .ci/run` in a clean clone of commit CI_COMMIT with an empty HOME (figures from build/signoff/NAME/report.json), and "sim" is `signoff sim CONFIG BENCH --corner CORNER` on the merged design. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives).
 
-| Row | Limit | Figure | Corner | Source | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| function_typical | >= 20 dB | TONE_FIG | | | schematic, whole circuit | CI |
+| function | <= 5 % | not run in CI | | | schematic, whole circuit | burst stands in bench/long.toml (41 periods, over an hour a corner) |
+| power | <= 250 uW | not measured: the run check failed (rectifier latch changed with strobe low at 156.19 us) | | | schematic, whole circuit | CI |
+| settling | <= 6 us | not measured: the preset check failed (presets scaled twice, fixed since), and with the fix no operating point was found at tt | not measured: time-out | not measured: preset check | schematic, whole circuit | CI, sim settle tt after the fix |
+| memory | <= -40 dB | not measured: preset check | not measured: time-out | not measured: preset check | schematic, whole circuit | CI |
+| resonance | <= 2 % | 0.082 % | 0.077 % | 0.114 % | schematic, block deck | CI |
+| resonance (biquad1.toml) | <= 2 % | 0.087 % | 0.081 % | 0.119 % | extracted biquad 1, block deck | signoff run signoff/biquad1.toml on the layout branch; signoff counts it as schematic because bias_gen and biquad 2's J switches in the deck are not drawn |
+| psrr | >= 36 dB | 70.6 dB worst of 16 seeds | | | schematic, block deck | CI |
+| psrr, extracted | >= 36 dB | 50.3 dB worst of 2 seeds | | | extracted biquad 1, block deck | sim psrr --samples 2 with the extraction's layout key |
+| threshold | <= 12 mV | 2.625 mV worst of 16 seeds | | | schematic | CI |
+| stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI |
+| stability_cm | >= 45 deg | 97.4 deg | 95.5 deg | 96.9 deg | schematic | CI |
+| startup, 1 us ramp | <= 100 us | 21.5 us | 30.5 us | 14.1 us | schematic | CI |
+| startup, 1 ms ramp | <= 100 us | 0 us | 0.28 us | 0 us | schematic | CI |
+| logic_bench | 0 | 0 failures | | | RTL | CI |
+| logic_reset | 0 | 0 unknown outputs | | | RTL | CI |
+| offset, range, range_stretch, agreement | model rows | not built | | | model | |
+| flow_drc, flow_setup, flow_hold | flow rows | not built | | | | |
+
+The whole-circuit benches co-simulate the sequencer in Icarus from its synthesised netlist, and each post fails its run when the slot bus, clear or the rectifier latch changes without its clock, or when a preset B or D is more than 1% of full scale off after the first period (doc/notes/sequencer_cosimulation.md). Each prints every OTA's largest excursion beside its figure.
+
+### 2.1 CPU time
+
+The CPU cost per master period at tt is given in the following table, from ngspice's own counts. No idle core was available, so every figure was taken with other runs sharing the eight cores and is higher than an idle core gives.
+
+| Deck | Budget (CPU s) | CPU s | Newton iterations | Accepted / rejected points | Run |
 |---|---|---|---|---|---|
-| function_typical | >= 20 dB | not measured with the co-simulated sequencer and the 21-period deck; the earlier 13-period deck gave 61.7 dB on signed means, which review finding W9 set aside | tt | schematic | tone bench not run yet on this commit (about 45 CPU minutes) |
-| power | <= 250 uW | not measured on this commit; 103.9 uW with the earlier timing section | tt | schematic | CI run at 44920d6 |
-| threshold | <= 12 mV | 3.875 mV worst of 16 seeds (StrongARM offset 3.878 mV) | tt | schematic | CI run |
-| settling | <= 6 us | not measured: at tt every node settled to 0.1% of its own final value within 3.00 us, but ota c's p2 value is -0.1845 V against -0.1880 V from equation 1a (1.9%, limit 1%), so the measure fails. At ff_hot the run check failed on the rectifier latch flipping at p1 (doc/notes/rectifier_latch_ff_hot.md), and ss_cold did not finish in 60 minutes | tt, ff_hot, ss_cold | schematic | sim settle tt, ff_hot, ss_cold |
-| stability_diff | >= 60 deg | 84.0, 86.9, 82.5 deg | tt, ss_cold, ff_hot | schematic | CI run |
-| stability_cm | >= 45 deg | 84.0, 77.0, 83.4 deg | tt, ss_cold, ff_hot | schematic | CI run |
-| startup | <= 100 us | 59.2, 47.8, 59.2 us (1 us ramp); 0, 0.24, 0 us (1 ms ramp) | tt, ss_cold, ff_hot | schematic | CI run |
-| logic_bench | 0 | 0 failures of 475 checks | RTL | Icarus | CI run |
-| logic_reset | 0 | 0 unknown outputs in 1130 samples | RTL | Icarus | CI run |
-| memory | <= -40 dB | not measured: the runs at channel 12 +-full scale left channel 23's four OTA outputs within 0.1 uV of each other (the print step of that run, below -134 dB), and the overload runs at twice full scale found no operating point | tt | schematic | sim memory tt |
-| function | <= 5 % | not measured | all | schematic | burst (41 periods, about 80 CPU minutes a corner) not run yet on this commit |
-| resonance | <= 2 % | not measured | all | schematic | long_ringdown stops at 84 us at tt, not run in CI |
-| psrr | >= 36 dB | not measured | tt, 16 seeds | schematic (extracted wanted) | long_psrr not run |
-| offset, range, agreement | model rows | not built | | model | |
-| flow_drc, flow_setup, flow_hold | flow rows | not built | | | |
+| biquad 1 block deck (bench/block.inc), schematic | 3 | 3.1 to 5.2 | 729 | 247.6 / 0.6 | `make cpu` and ringdown sims, 4 to 6 other runs |
+| biquad 1 block deck, extraction | 3 | about 9 | | | ringdown on signoff/biquad1.toml |
+| whole circuit (bench/frontend.inc), KLU | 10 | 107 | 6,574 | 1,346 / 506 | `signoff sim bench/long.toml cpu_whole --corner tt`, 3 to 6 other runs, before the solver moved to Sparse |
 
-Every whole-circuit bench co-simulates the sequencer in Icarus and checks its own run: the slot bus, clear and the rectifier latch against their clocks, and every preset B and D after the first period (doc/notes/sequencer_cosimulation.md). A whole-circuit master period costs about 107 CPU seconds at tt with three to six other runs sharing the eight cores (6,574 Newton iterations, 1,346 accepted and 506 rejected time points a period, `signoff sim signoff/hunvox.toml cpu_whole --corner tt`), against a budget of 10 s on an idle core. Both looser solver settings tried stopped at a clock edge, so none is taken (doc/notes/bench_cpu_time.md).
+The whole circuit misses its budget about tenfold, so the function row's burst (41 periods a corner) runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. CI_TIME
 
-`make run` draws the tone bench's rectified output and each slot's samples with gnuplot into `build/run/tone.png`. The earlier plot, drawn without axes, is withdrawn.
+### 2.2 Layout
+
+Biquad 1's core is drawn by layout/biquad1.py with the kit's PCells as one row of regions, each a device row under a channel of Metal4 tracks under its capacitors. Each slot's B and D units and its A and U units are common-centroid columns with dummies at the array edges, the OTA pairs are interdigitated in ABBA order, and every differential pair of tracks runs between two shields tied to vss. The cell is 5,683 by 261 um. The picture below shows it cut into four strips.
+
+![Biquad 1's core, in four strips from left to right](doc/img/biquad1_layout.png)
+
+`make run` draws the tone bench's rectified output and each slot's samples with gnuplot into `build/run/tone.png`.
 
 ## 3. Use
 
