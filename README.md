@@ -37,7 +37,7 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit CI_COMM
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | >= 20 dB | TONE_FIG | | | schematic, whole circuit | CI |
+| function_typical | >= 20 dB | not measured: the transient stopped at 311.93 us, in period 13 of 21 (timestep too small) | | | schematic, whole circuit | CI |
 | function | <= 5 % | not run in CI | | | schematic, whole circuit | burst stands in bench/long.toml (41 periods, over an hour a corner) |
 | power | <= 250 uW | not measured: the run check failed (rectifier latch changed with strobe low at 156.19 us) | | | schematic, whole circuit | CI |
 | settling | <= 6 us | not measured: the preset check failed (presets scaled twice, fixed since), and with the fix no operating point was found at tt | not measured: time-out | not measured: preset check | schematic, whole circuit | CI, sim settle tt after the fix |
