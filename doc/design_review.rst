@@ -175,8 +175,8 @@ uncovered, with its reason.
      - Each seed runs with and without the step, and the figure comes from
        their difference sample by sample
      - psrr runs each seed with and without the step in one process
-       (scripts/psrr.tcl, scripts/tests/test_psrr.tcl). 64.5 dB worst of 16
-       seeds at tt on the schematic
+       (scripts/psrr.tcl, scripts/tests/test_psrr.tcl). 70.6 dB worst of 13
+       seeds at tt on the schematic in CI, where 3 seeds stopped at 0.32 us
    * - W6
      - A node that never moves settled in 0 us, so the collapsed ss_cold
        run gave ota d 0.023 us

@@ -33,7 +33,7 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 Biquad 1's core is drawn and passes DRC (every required rule) and LVS in signoff/biquad1.toml. The whole-circuit benches still simulate biquad 1's schematic, because no operating point of the whole circuit was found with the extraction in it (doc/notes/whole_circuit_convergence.md). Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`.
 
-In the following table "CI" is `bash .ci/run` in a clean clone of commit CI_COMMIT with an empty HOME (figures from build/signoff/NAME/report.json), and "sim" is `signoff sim CONFIG BENCH --corner CORNER` on the merged design. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives).
+In the following table "CI" is `bash .ci/run` in a clean clone of commit d4d4c17 with an empty HOME (figures from build/signoff/NAME/report.json), and "sim" is `signoff sim CONFIG BENCH --corner CORNER` on the merged design. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -41,10 +41,10 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit CI_COMM
 | function | <= 5 % | not run in CI | | | schematic, whole circuit | burst stands in bench/long.toml (41 periods, over an hour a corner) |
 | power | <= 250 uW | not measured: the run check failed (rectifier latch changed with strobe low at 156.19 us) | | | schematic, whole circuit | CI |
 | settling | <= 6 us | not measured: the preset check failed (presets scaled twice, fixed since), and with the fix no operating point was found at tt | not measured: time-out | not measured: preset check | schematic, whole circuit | CI, sim settle tt after the fix |
-| memory | <= -40 dB | not measured: preset check | not measured: time-out | not measured: preset check | schematic, whole circuit | CI |
+| memory | <= -40 dB | not measured: no value (preset check, then no operating point at the other levels) | not measured: time-out | not measured: no value | schematic, whole circuit | CI |
 | resonance | <= 2 % | 0.082 % | 0.077 % | 0.114 % | schematic, block deck | CI |
 | resonance (biquad1.toml) | <= 2 % | 0.087 % | 0.081 % | 0.119 % | extracted biquad 1, block deck | signoff run signoff/biquad1.toml on the layout branch; signoff counts it as schematic because bias_gen and biquad 2's J switches in the deck are not drawn |
-| psrr | >= 36 dB | 70.6 dB worst of 16 seeds | | | schematic, block deck | CI |
+| psrr | >= 36 dB | 70.6 dB worst of 13 seeds; seeds 4, 6 and 13 stopped at 0.32 us (timestep too small) | | | schematic, block deck | CI |
 | psrr, extracted | >= 36 dB | 50.3 dB worst of 2 seeds | | | extracted biquad 1, block deck | sim psrr --samples 2 with the extraction's layout key |
 | threshold | <= 12 mV | 2.625 mV worst of 16 seeds | | | schematic | CI |
 | stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI |
@@ -68,7 +68,7 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | biquad 1 block deck, extraction | 3 | about 9 | | | ringdown on signoff/biquad1.toml |
 | whole circuit (bench/frontend.inc), KLU | 10 | 107 | 6,574 | 1,346 / 506 | `signoff sim bench/long.toml cpu_whole --corner tt`, 3 to 6 other runs, before the solver moved to Sparse |
 
-The whole circuit misses its budget about tenfold, so the function row's burst (41 periods a corner) runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. CI_TIME
+The whole circuit misses its budget about tenfold, so the function row's burst (41 periods a corner) runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. The CI run of d4d4c17 took 84 min (5,021 s) of wall time, with two crossing-corner runs sharing the machine, against the specification's aim of 30 minutes. Its sign-off ended SIGNOFF OPEN for signoff/biquad1.toml and SIGNOFF FAIL for signoff/hunvox.toml, on psrr, power and function_typical, which signoff/pending now lists.
 
 ### 2.2 Layout
 
