@@ -93,7 +93,9 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Costs margin
      - seq_clk rises one full step after we falls, and the early window wee
        opens the summing side first
-     - memory prints every boundary gap at every corner, clocks bench
+     - clocks bench by ``signoff sim`` at tt, ss_cold and ff_hot (smallest
+       step 26.1, 31.6 and 25.7 ns). ``signoff run`` skips it, because no
+       row uses it
    * - R9
      - The StrongARM precharges when strobe falls, so the crossing switches
        would both close or both open in p1

@@ -4,8 +4,9 @@
 * Each biquad holds two ota_fc with their cmfb_sc, one slot array per slot and
 * the rs switches that empty the shared nodes between slots. The D integrator
 * (ota a, ota c) is undamped, so its offset alone sets the slot's DC output.
-* Biquad 1 is drawn, so the estimated wiring across the slot arrays sits in
-* biquad2 alone, and the drawn cell's wiring comes from its extraction.
+* The estimated wiring across the slot arrays stays in both schematics. The
+* LVS netlist of the drawn biquad 1 leaves it out, and its extraction carries
+* the drawn wiring instead.
 
 * ----------------------------------------------------------------------------
 * Shared core of one biquad
@@ -54,6 +55,15 @@ Xs2 dsp dsn dop don bsp bsn op on xp xn vcmo vcmi
 Xs3 dsp dsn dop don bsp bsn op on xp xn vcmo vcmi
 + s3_p1 s3_p1b s3_p1e s3_p2 s3_p2b s3_p2e s3_we s3_web s3_wee s3_clr s3_clrb
 + p1 p1b p1e p2 p2b p2e vdd vss slot1_zero
+* wiring across the four slot arrays
+XWdsp dsp vss cparasitic C=60f
+XWdsn dsn vss cparasitic C=60f
+XWdop dop vss cparasitic C=60f
+XWdon don vss cparasitic C=60f
+XWbsp bsp vss cparasitic C=60f
+XWbsn bsn vss cparasitic C=60f
+XWbop op vss cparasitic C=80f
+XWbon on vss cparasitic C=80f
 .ends
 
 .subckt biquad2 xp xn op on vcmo vcmi vbp vbpc vbnc vbn rs rsb p1 p1b p1e p2 p2b p2e
