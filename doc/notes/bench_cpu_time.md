@@ -17,6 +17,32 @@ bench/cpu_whole.sp runs the whole circuit on the settled tone preset for four ma
 
 The new clk_gen, whose taps d4 to d9 fall together at mid-period, took 15% of the Newton iterations out. Both looser settings stopped at a clock edge within two periods with 'timestep too small' (step 1.25e-19 s, cause unrecorded), so neither is kept, and the benches run at gear with reltol 1e-4.
 
-## 3. Still open
+## 3. Where the time goes
 
-A whole period costs about ten times the budget. The stops under chgtol 1e-12 come at clock edges with a step far below any device time constant, which points at a breakpoint set by an event bridge just after the present time rather than at a circuit node; that is the next thing to try, with longer bridge delays, before the looser settings are tried again.
+With the present settings a period at tt costs 115 CPU s (6,696 Newton iterations, 1,344 accepted and 512 rejected points), measured over four periods by `signoff sim bench/long.toml cpu_whole --corner tt` with five to seven other runs on the eight cores. The operating point took a further 180 s. Load time is 84% of the transient time, at about 14 ms an iteration for 1,261 PSP transistors and 726 MIM units. The time points gather at the clock edges: over one period about 810 of them fall in the 250 ns after clk rises and 365 in the 250 ns after it falls, and each clk_gen tap that switches costs 50 to 100 points as its slow ramp crosses the next inverter and the phase drivers follow.
+
+## 4. Attempts on the solver
+
+Each attempt below ran a copy of the assembled cpu_whole deck for 37 us or 97 us (one and a half or four periods) at tt, with one setting changed. Outputs were compared at the end of each p1 and p2 against the present settings.
+
+| Setting | Reached | Transient iterations | Finding |
+|---|---|---|---|
+| present (gear, reltol 1e-4, Sparse) | 97 us | 28,569 | reference |
+| bridge delays 50 ps in place of 1 ps, total bus delay kept at 0.12 ns | 97 us | 28,575 | outputs within 1 uV of the reference, no saving |
+| as above, no event monitor | 97 us | 28,437 | no saving |
+| chgtol 1e-12, reltol 5e-4 | 37 us | 4,166 | 3.4 times fewer iterations, but steps jump across edges (p2 rose by 1.17 V in one 7 ns step); stopped at 48.05 us in a 97 us run |
+| as above, with abstol 1e-10 or vntol 1e-5 | 24.07 us | 7,180 | stopped at the mid-period edge |
+| as above, bridge delays 50 ps, no monitor | 36.22 us | 8,908 | stopped where clk_gen's ramp9 crosses its inverter and p1 and p1e start to rise |
+| as above, itl4 10 in place of 100 | 36.22 us | 8,908 | identical, so no stop is an iteration limit |
+| as above, cshunt 1e-17 or 1e-15 | 48.06 us | 11,968 | stopped at the next mid-period edge |
+| as above, gmin 1e-10 | 97 us | 11,606 | ran through, 2,900 iterations a period |
+| gmin 1e-10 with the present tolerances | 24.02 us | 14,076 | stopped |
+| chgtol 1e-12, reltol 5e-4, gmin 1e-11 | 72.04 us | 18,246 | stopped |
+| rshunt 1e11 | 12.07 us | 3,950 | stopped |
+| reltol 5e-4 alone | 96.00 us | 51,294 | stopped, and dearer than the reference |
+
+Every stop has the same form: the last accepted point is sane, the next step lands inside a cascade of edges, and every retry down to 1.25e-19 s fails, naming vinp or no node. vinp is among the first nodes of the matrix and has no reason to fail at a small step, so the failed solutions are likely not a number (NaN) rather than slow to converge. The stop moves with every setting, so none of them cures it, and the rectifier latch changes state with strobe low at the same edges in several of these runs.
+
+## 5. Still open
+
+A whole period costs about eleven times the budget with the cores shared. No looser setting runs every bench to its end, so the benches keep the present settings. The next steps are a clk_gen whose taps cross their inverters faster (fewer points an edge) and a deck that finds where the failed solution first goes wrong.

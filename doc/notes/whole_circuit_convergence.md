@@ -27,3 +27,7 @@ With the sequencer co-simulated, the tone preset's operating point converged by 
 With the weak-inversion bias_gen and the loaded ota_fc, the tone preset's operating point failed under KLU. Dynamic gmin stepping, true gmin stepping and source stepping failed, and the transient operating point stopped with a singular matrix at bias_gen's node rs7 and NaN at every node. The same happened with the starting guesses of bench/nodeset.inc, with guesses from a converged run of the new bias, with noopiter, with more source steps and with spice3 gmin stepping. Sparse found the operating point by dynamic gmin stepping (a copy of the tone deck cut to 0.3 us, `signoff sim` at tt), so bench/sources.inc selects Sparse, and bench/nodeset.inc was written again from that run by scripts/nodeset.tcl.
 
 With biquad 1's extraction in the whole circuit, the same deck on Sparse failed again in every method and ended in NaN at every node after 8.5 CPU minutes. The whole-circuit benches therefore simulate biquad 1's schematic, and signoff/biquad1.toml simulates its extraction on the block deck. The cause is not found yet.
+
+## Operating point under KLU, bisected
+
+KLU's operating point of the whole circuit fails in every method (NaN at every node) in four copies of the tone deck cut to an operating point: as it stands, with the slot bus and clear from DC sources in place of the co-simulated sequencer, with no starting guesses, and with the bias resistors as plain resistors. The last names a singular matrix at the gate node of an OTA transistor in the sign stage instead of bias_gen's rs7. Neither the event bridges nor the resistor model is the cause, and the block deck, which holds bias_gen and biquad 1, finds its operating point under KLU. The whole-circuit benches stay on Sparse. The transient stops are described with their attempts in doc/notes/bench_cpu_time.md.
