@@ -62,7 +62,8 @@ proc rectifier::read_table {path} {
     return $table
 }
 
-# times where a signal crosses a level, each as {time direction}
+# times where a signal crosses a level, each as {time direction step}, the
+# step being the index of the point that ends the crossing
 proc rectifier::crossings {table name level} {
     set times [dict get $table time]
     set values [dict get $table $name]
@@ -74,7 +75,7 @@ proc rectifier::crossings {table name level} {
             set t0 [lindex $times [expr {$i - 1}]]
             set t1 [lindex $times $i]
             set time [expr {$t0 + ($level - $previous)*($t1 - $t0)/($value - $previous)}]
-            lappend found [list $time [expr {$value > $level ? "rise" : "fall"}]]
+            lappend found [list $time [expr {$value > $level ? "rise" : "fall"}] $i]
         }
         set previous $value
     }
@@ -130,14 +131,19 @@ proc rectifier::check {table vdd} {
     variable after
     set half [expr {$vdd/2.0}]
 
-    # every change of q or qb lies inside a strobe pulse
+    # Every change of q or qb lies inside a strobe pulse. A time step that
+    # holds a strobe edge may hold the decision too, so a change counts as
+    # inside when strobe is high at either end of its step.
     set breaches {}
     set changes 0
+    set strobe [dict get $table strobe]
     foreach name {q qb} {
         foreach crossing [crossings $table $name $half] {
-            lassign $crossing time direction
+            lassign $crossing time direction step
             incr changes
-            if {[value_at $table strobe $time] < $half} {
+            set opening [lindex $strobe [expr {$step - 1}]]
+            set closing [lindex $strobe $step]
+            if {$opening < $half && $closing < $half} {
                 lappend breaches [format "%s %s at %.4f us with strobe low" \
                     $name [expr {$direction eq "rise" ? "rises" : "falls"}] [expr {1e6*$time}]]
             }

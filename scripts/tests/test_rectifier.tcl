@@ -110,6 +110,16 @@ test breach {a flip with strobe low is a breach, at its own time} -body {
     list [figure $result latch_breaches] [lindex $result 2]
 } -result {2 {{q rises at 1.5995 us with strobe low} {qb falls at 1.5995 us with strobe low}}}
 
+test step {a change in the step where strobe rises is inside the pulse} -body {
+    set table [run {0.3 -0.3}]
+    set times [dict get $table time]
+    set at [lsearch -real -exact $times 1.111e-6]
+    set strobe [lreplace [dict get $table strobe] [expr {$at - 2}] $at 0.0 0.0 1.0]
+    dict set table strobe $strobe
+    list [figure [rectifier::check $table 1.2] latch_breaches] \
+        [format %.2f [rectifier::value_at $table strobe 1.1105e-6]]
+} -result {0 0.50}
+
 test wrong {a decision against the input's sign counts} -body {
     set table [run {0.3 -0.3 0.3}]
     dict set table diff [lmap value [dict get $table diff] {expr {-$value}}]
