@@ -28,13 +28,8 @@ XS3N sumn vcmi p2e vss sw_n
 * Crossing switches
 * ----------------------------------------------------------------------------
 * q high (inp above inn) crosses the plates, so outp - outn stays positive.
-* The gates read q and qb through inverters. p1e's edge kicks the and2
-* inputs, and on the latch's own nodes that kick let the whole-circuit
-* transient settle the SR latch in its other state with strobe low.
-XIQ  q_inverted  q  vdd vss sg13g2_inv_1
-XIQB qb_inverted qb vdd vss sg13g2_inv_1
-XG1 straight p1e q_inverted  vdd vss sg13g2_and2_1
-XG2 crossed  p1e qb_inverted vdd vss sg13g2_and2_1
+XG1 straight p1e qb vdd vss sg13g2_and2_1
+XG2 crossed  p1e q  vdd vss sg13g2_and2_1
 XS4P sump virtp straight vss sw_n
 XS4N sumn virtn straight vss sw_n
 XS5P sump virtn crossed  vss sw_n
