@@ -34,9 +34,9 @@ bench/rectifier.sp drives the StrongARM and the sign stage from bias_gen and fro
 | wrong_decisions (of 7 checked) | 0 | 0 | 0 |
 | reset_peak_mv (oa, ob from 5 ns before to 100 ns after p1 rises) | 0.03 | 0.02 | 0.04 |
 | latch_droop_mv (q, qb from their rails over the same window) | 4.98 | 3.80 | 5.54 |
-| CPU s per master period | 2.4 | | |
+| CPU s per master period (ngspice's analysis time) | 2.4 | 2.7 | 2.6 |
 
-The kick of p1e through the and2 gates moves q and qb by 4 to 6 mV, and 12 mV in the whole circuit at tt and ff_hot. That is about 2% of the swing needed to trip a sg13g2_nor2_1 input, and the resets hold oa and ob within 0.1 mV. The same deck with clk_gen in place of the bench phases, and the whole circuit of this tree (settle at ff_hot, power at tt to 156.6 us, each with the latch's nodes saved), kept the latch at every edge.
+The kick of p1e through the and2 gates moves q and qb by 4 to 6 mV, and 12 mV in the whole circuit at tt and ff_hot. That is about 2% of the swing needed to trip a sg13g2_nor2_1 input, and the resets hold oa and ob within 0.1 mV. The same deck with clk_gen in place of the bench phases, and the whole circuit of this tree (settle at ff_hot, power at tt to 156.6 us, each with the latch's nodes saved), kept the latch at every edge. The power bench at tt on this tree (`signoff sim signoff/hunvox.toml power --corner tt`) passed its run check over all 8 periods, with 12 latch changes, all inside strobe pulses.
 
 ## 4. Fix
 
