@@ -43,6 +43,16 @@ build/netlist/slot_seq.spice: rtl/slot_seq.sv flow/synth.tcl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -c flow/synth.tcl >$(@D)/slot_seq.yosys.log 2>&1
 
 # ----------------------------------------------------------------------------
+# Slot sequencer through the stock ORFS flow
+# ----------------------------------------------------------------------------
+
+.PHONY: flow
+
+# routed, filled GDS in build/flow, then its violations and slack
+flow:
+	tclsh flow/flow.tcl build/flow
+
+# ----------------------------------------------------------------------------
 # Slot sequencer image for co-simulation in the whole-circuit benches
 # ----------------------------------------------------------------------------
 
