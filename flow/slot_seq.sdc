@@ -22,8 +22,8 @@ set_max_fanout   8    [current_design]
 set_output_delay -clock seq_clk -max [expr {$clk_period - $step / 3.0}] [all_outputs]
 set_output_delay -clock seq_clk -min 0.0                                [all_outputs]
 
-# rst_n is asynchronous and is released at least one boundary step away from
-# a rising seq_clk, so recovery and removal are checked against that window.
+# The system must release rst_n at least one boundary step away from a rising
+# seq_clk, so recovery and removal are checked against that window.
 set_input_delay  -clock seq_clk -max [expr {$clk_period - $step}] [get_ports rst_n]
 set_input_delay  -clock seq_clk -min $step                        [get_ports rst_n]
 
