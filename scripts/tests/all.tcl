@@ -9,7 +9,11 @@ set passed 0
 set failed 0
 
 # each file in a child interpreter, so one file's state cannot mask another's
-foreach path [lsort [glob -nocomplain -directory $here test_*.tcl]] {
+# the measurement scripts' tests and the flow script's
+set root [file dirname [file dirname $here]]
+set paths [lsort [glob -nocomplain -directory $here test_*.tcl]]
+lappend paths {*}[lsort [glob -nocomplain -directory [file join $root flow tests] test_*.tcl]]
+foreach path $paths {
     set child [interp create]
     $child eval [list set ::argv {}]
     $child eval {package require tcltest}
