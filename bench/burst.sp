@@ -13,7 +13,9 @@
 .tran 0.1u {41*period}
 
 .control
-set xtrtol=7
+* trtol 1, because at 7 the solver let the rectifier latch jump to its
+* other state within one step at some clock edges
+set xtrtol=1
 run
 .include checks.inc
 let rect = v(rectp) - v(rectn)

@@ -12,7 +12,9 @@
 .tran 0.1u {periods*period}
 
 .control
-set xtrtol=7
+* trtol 1, because at 7 the solver let the rectifier latch jump to its
+* other state within one step at some clock edges
+set xtrtol=1
 run
 .include checks.inc
 meas tran rect_1 find ota_e at=47.48u

@@ -20,7 +20,9 @@
 * formed before meas prints them to seven digits, and the least summing-node
 * voltage over that period, read from the log by the post
 .control
-set xtrtol=7
+* trtol 1, because at 7 the solver let the rectifier latch jump to its
+* other state within one step at some clock edges
+set xtrtol=1
 run
 .include checks.inc
 meas tran ota_b_end find ota_b at=83.4731u

@@ -12,7 +12,9 @@
 
 * the second frame, once the references have recovered from the start
 .control
-set xtrtol=7
+* trtol 1, because at 7 the solver let the rectifier latch jump to its
+* other state within one step at some clock edges
+set xtrtol=1
 run
 .include checks.inc
 meas tran supply_a avg i(Vdd) from=95.97u to=191.94u

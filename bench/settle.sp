@@ -18,7 +18,9 @@
 .tran 50n {3.5*period + 0.5u} 0 50n
 
 .control
-set xtrtol=7
+* trtol 1, because at 7 the solver let the rectifier latch jump to its
+* other state within one step at some clock edges
+set xtrtol=1
 run
 .include checks.inc
 let p1 = v(xdut.p1)

@@ -40,9 +40,15 @@ Each attempt below ran a copy of the assembled cpu_whole deck for 37 us or 97 us
 | chgtol 1e-12, reltol 5e-4, gmin 1e-11 | 72.04 us | 18,246 | stopped |
 | rshunt 1e11 | 12.07 us | 3,950 | stopped |
 | reltol 5e-4 alone | 96.00 us | 51,294 | stopped, and dearer than the reference |
+| initial condition on the five CMFB control nodes (0.377 V) | 97 us | 28,382 | outputs within 0.025 mV, no saving, and an operating point that needed source stepping |
+| trtol 1 (`set xtrtol=1`) | 97 us | 42,574 | outputs within 0.002 mV, 1.42 times the CPU, and the rectifier latch changed only under strobe |
+| trtol 1, reltol 5e-4 | 97 us | 29,412 | outputs within 0.008 mV, but the latch changed with strobe low at 24.02 us |
+| trtol 1, chgtol 1e-12, reltol 5e-4 | 97 us | 20,176 | ran through at 0.7 times the CPU, but the rectified output was 0.91 mV off and the latch changed with strobe low eleven times |
 
 Every stop has the same form: the last accepted point is sane, the next step lands inside a cascade of edges, and every retry down to 1.25e-19 s fails, naming vinp or no node. vinp is among the first nodes of the matrix and has no reason to fail at a small step, so the failed solutions are likely not a number (NaN) rather than slow to converge. The stop moves with every setting, so none of them cures it, and the rectifier latch changes state with strobe low at the same edges in several of these runs.
 
+The tone bench at tt with the present settings (bridge delays of 50 ps) ran all 21 periods without a stop, at 128 CPU s a period (149,307 iterations, 2,679 s), but its run check failed: the rectifier latch changed with strobe low at 144.02 us, at a mid-period edge. The rectifier's own note shows such changes to be the solver's, so the whole-circuit decks now run with trtol 1, which held the latch in every run above at 1.42 times the CPU.
+
 ## 5. Still open
 
-A whole period costs about eleven times the budget with the cores shared. No looser setting runs every bench to its end, so the benches keep the present settings. The next steps are a clk_gen whose taps cross their inverters faster (fewer points an edge) and a deck that finds where the failed solution first goes wrong.
+A whole period costs about eleven times the budget with the cores shared, and about sixteen times with trtol 1. No looser setting runs every bench to its end with the latch held. The next steps are a clk_gen whose taps cross their inverters faster (fewer points an edge) and a deck that finds where the failed solution first goes wrong.
