@@ -7,7 +7,9 @@
 * Second-order gear with up to 100 iterations a step and a 1 Tohm shunt on
 * every node gets through more slot boundaries than the defaults did, but
 * the transient still stops at some clock edges with timestep too small.
-.options sparse method=gear maxord=2 itl4=100 rshunt=1e12
+* The settle and memory presets need up to 500 iterations a gmin step for
+* their operating point at tt.
+.options sparse method=gear maxord=2 itl1=500 itl4=100 rshunt=1e12
 
 .param period=23.9923225e-6
 .param tone_hz=1365 tone_volts=0.25 tone_stop=1 dc_volts=0 dc_at=1

@@ -15,6 +15,8 @@ The design follows the plan's blocks, phases and boundary order. It departs from
 | ota_fc output load | none in the cell | 13 pF of MIM on each output | the load narrows the noise bandwidth, which brings the sampled OTA noise to 0.47 of the switch kT/C (doc/notes/ota_noise_estimate.md). It adds about 0.087 mm2 of MIM for five OTAs |
 | bias_gen core | beta multiplier | beta multiplier in weak inversion on a stacked diode, eight rppd units | the first core's current fell by a third at ss_cold. The stacked diode's Vgs and the PTAT term cancel at the three corners (doc/notes/bias_corner_current.md) |
 | ota_fc gain | 70 dB over the swing, or predistorted ratios | 66.3 to 66.9 dB at the centre, ratios not predistorted | NMOS cascodes of this kit give gm/gds near 40 at any length. The resonance row is met with f0 0.13 to 0.16% low (doc/notes/ota_gain_swing.md) |
+| Whole-circuit time-step control | trtol 7, the value that ngspice's XSPICE bridges are set back to | trtol 1 (`set xtrtol=1`) | at 7 the solver let the rectifier latch jump to its other state within one time step at some clock edges, and trtol 1 held it at 1.42 times the CPU with outputs within 0.002 mV (doc/notes/bench_cpu_time.md) |
+| slot_seq layout check | the kit's DRC | the kit's DRC without its global density rules | the density minimums bound a whole die and are met by the chip's fill inside its seal ring (doc/notes/flow_density.md) |
 | Whole-circuit solver | KLU | Sparse | with the present bias_gen, KLU's gmin and source stepping ended in NaN at every node and Sparse converged (doc/notes/whole_circuit_convergence.md) |
 | Netlist of biquad 1 in the whole circuit | extracted once drawn | schematic | no operating point was found with the extraction in the whole circuit. The block benches of signoff/biquad1.toml simulate the extraction |
 | burst bench | in CI | bench/long.toml, run by make long | 41 whole-circuit periods take over an hour a corner at the measured cost |
