@@ -180,3 +180,15 @@ build/crossings/%.txt:
 	@mkdir -p $(@D)
 	-signoff sim bench/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
 	  --out build/crossings/$* > $@ 2>&1; echo "exit=$$?" >> $@
+
+# ----------------------------------------------------------------------------
+# Real-number model, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: model
+
+# the model's rows at tt, offset over its 16 seeds
+model: all
+	signoff sim signoff/hunvox.toml agreement --corner tt --out build/model/agreement
+	signoff sim signoff/hunvox.toml range --corner tt --out build/model/range
+	signoff sim signoff/hunvox.toml offset --corner tt --samples 16 --out build/model/offset

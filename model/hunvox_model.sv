@@ -34,6 +34,9 @@ module hunvox_model;
   real    ota_share;
   integer seed;
 
+  // share of an integration's charge that its phase leaves untransferred
+  real settle;
+
   // state of each slot: volts across D1, B1, D2, B2
   real w1 [0:3];
   real w2 [0:3];
@@ -119,7 +122,8 @@ module hunvox_model;
   // slot's previous period, and U on D in p2. Each integrator:
   //   (1 + F) w_new = w_old + error + noise - sum k x + (sum k) e
   // where x is each input plate's voltage seen from the summing node, so
-  // that the ideal case is y1 -= U y2 and (1 + F) y2 += A y1 + J x.
+  // that the ideal case is y1 -= U y2 and (1 + F) y2 += A y1 + J x. The
+  // phase ends short of the new state by the share settle.
   task automatic serve(input integer slot, input real x,
                        output real y1, output real y2, output real y3, output real y4);
     integer first, second;
@@ -136,7 +140,7 @@ module hunvox_model;
     load = 1.0 + (a[second] + j[second]) / (1.0 + f[second]);
     y4 = ota_output(c, load, offset[3]);
     e = (y4 - c) / load;
-    w4[slot] = y4 - e;
+    w4[slot] = y4 - e - settle * (y4 - e - w4[slot]);
 
     // biquad 2, p2: ota c
     y4_held = held(w4[slot], offset[3]);
@@ -144,14 +148,14 @@ module hunvox_model;
     load = 1.0 + u[second];
     y3 = ota_output(c, load, offset[2]);
     e = (y3 - c) / load;
-    w3[slot] = y3 - e;
+    w3[slot] = y3 - e - settle * (y3 - e - w3[slot]);
 
     // biquad 1, p1: ota a
     c = w1[slot] + error_d[first] + sampled_noise(u[first], c_int[first]) - u[first] * y2_held;
     load = 1.0 + u[first];
     y1 = ota_output(c, load, offset[0]);
     e = (y1 - c) / load;
-    w1[slot] = y1 - e;
+    w1[slot] = y1 - e - settle * (y1 - e - w1[slot]);
 
     // biquad 1, p2: ota b
     y1_held = held(w1[slot], offset[0]);
@@ -160,7 +164,7 @@ module hunvox_model;
     load = 1.0 + (a[first] + j[first]) / (1.0 + f[first]);
     y2 = ota_output(c, load, offset[1]);
     e = (y2 - c) / load;
-    w2[slot] = y2 - e;
+    w2[slot] = y2 - e - settle * (y2 - e - w2[slot]);
 
     y1 = y1_held;
     y4 = y4_held;
@@ -179,7 +183,8 @@ module hunvox_model;
     integer fd, count, k, slot, biquad, index, s;
     reg [8*16:1] word;
     real value [0:8];
-    integer have_curve, have_slots, have_offset, have_noise;
+    integer have_curve, have_slots, have_offset, have_noise, have_settle;
+    have_settle = 0;
     have_curve = 0;
     have_slots = 0;
     have_offset = 0;
@@ -218,6 +223,9 @@ module hunvox_model;
       end else if (word == "noise") begin
         if ($fscanf(fd, "%f %d %f %d", temperature_k, ktc_on, ota_share, seed) != 4) fail("noise line");
         have_noise = 1;
+      end else if (word == "settle") begin
+        if ($fscanf(fd, "%f", settle) != 1 || settle < 0.0 || settle >= 1.0) fail("settle line");
+        have_settle = 1;
       end else if (word == "state") begin
         if ($fscanf(fd, "%d %f %f %f %f", slot, value[0], value[1], value[2], value[3]) != 5) fail("state line");
         if (slot < 0 || slot > 3) fail("state slot");
@@ -230,8 +238,8 @@ module hunvox_model;
       end
     end
     $fclose(fd);
-    if (!have_curve || have_slots != 8 || !have_offset || !have_noise)
-      fail("the parameter file lacks a curve, eight slot lines, the offsets or the noise");
+    if (!have_curve || have_slots != 8 || !have_offset || !have_noise || !have_settle)
+      fail("the parameter file lacks a curve, eight slot lines, the offsets, the noise or the settling");
   endtask
 
   task automatic read_stimulus(input [8*512:1] path);

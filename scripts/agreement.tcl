@@ -50,6 +50,7 @@ proc agreement::main {arguments} {
     set ratios [model::ratios [file join $model::root spice slot_arrays.spice]]
 
     lassign [model::ota_curve $folder] curve cpu_curve
+    lassign [model::settling $folder] settle cpu_settle
     set charges [model::charges $folder $ratios $curve]
 
     set log [model::spice $folder bench/model_ring.sp ring [dict create periods $periods]]
@@ -63,7 +64,7 @@ proc agreement::main {arguments} {
         [expr {[lindex [dict get $samples b_out] 0] - [lindex [dict get $samples b_sum] 0]}] 0 0]
     set params [file join $folder agreement.params]
     model::write_params $params $curve $ratios [model::errors_both [dict get $charges errors] $ratios] \
-        [list $offset_a $offset_b $offset_a $offset_b] [list [expr {$::env(SIGNOFF_TEMP) + 273.15}] 0 0.0 [model::seed]]
+        [list $offset_a $offset_b $offset_a $offset_b] [list [expr {$::env(SIGNOFF_TEMP) + 273.15}] 0 0.0 [model::seed]] $settle
     set handle [open $params a]
     puts $handle [format "state %d %.9e %.9e %.9e %.9e" $slot {*}$start]
     close $handle
@@ -76,7 +77,8 @@ proc agreement::main {arguments} {
 
     puts [format "peak_mv = %.3f" [expr {1e3*[tcl::mathfunc::max {*}[lmap v $measured {expr {abs($v)}}]]}]]
     puts [format "ota_a_offset_mv = %.4f" [expr {1e3*$offset_a}]]
-    puts [format "cpu_s = %.1f" [expr {$cpu_curve + [dict get $charges cpu_s] + $cpu_ring}]]
+    puts [format "settle_share = %.3e" $settle]
+    puts [format "cpu_s = %.1f" [expr {$cpu_curve + $cpu_settle + [dict get $charges cpu_s] + $cpu_ring}]]
     puts [format "error_pct = %.4f" [error_pct $measured $modelled]]
     puts "note: error_pct compares the real-number model with transistors over $periods master periods (ring-down, channel 12, biquad 1)"
 }

@@ -25,9 +25,11 @@ namespace eval model {
 # Runs a bench deck in folder with the sign-off header and cells in place of
 # its title. Relative includes are taken from the deck's own folder, and
 # params are set last. Each key of inserts is a pattern, and its value a
-# line put after the first line that matches. Returns the log text, or fails
-# on any simulation error.
-proc model::spice {folder deck name {params {}} {inserts {}}} {
+# line put after the first line that matches. Netlists in first are included
+# ahead of the deck, so that their subcircuits replace the deck's own, which
+# ngspice then ignores. Returns the log text, or fails on any simulation
+# error.
+proc model::spice {folder deck name {params {}} {inserts {}} {first {}}} {
     variable root
     foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($variable)] || ![file readable $::env($variable)]} {
@@ -44,6 +46,12 @@ proc model::spice {folder deck name {params {}} {inserts {}}} {
     set home [file dirname $path]
 
     set lines [list "* $name: $deck" ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    foreach netlist $first {
+        if {![file readable $netlist]} {
+            error "no netlist $netlist"
+        }
+        lappend lines ".include [file normalize $netlist]"
+    }
     set body [lrange [split $text \n] 1 end]
     set ended 0
     set pending $inserts
@@ -324,7 +332,8 @@ proc model::ratios {arrays_path} {
 #   slot K BIQUAD C U A F J ERROR_D ERROR_B
 #   offset OTA_A OTA_B OTA_C OTA_D
 #   noise TEMPERATURE_K KTC_ON OTA_SHARE SEED
-proc model::write_params {path curve ratios errors offsets noise} {
+#   settle SHARE_LEFT
+proc model::write_params {path curve ratios errors offsets noise settle} {
     lassign [inverse_table $curve] low high table
     set lines [list [format "curve %.9e %.9e %d" $low $high [llength $table]]]
     foreach value $table {
@@ -340,6 +349,7 @@ proc model::write_params {path curve ratios errors offsets noise} {
     }
     lappend lines [format "offset %.9e %.9e %.9e %.9e" {*}$offsets]
     lappend lines [format "noise %.3f %d %.6f %d" {*}$noise]
+    lappend lines [format "settle %.6e" $settle]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -440,12 +450,33 @@ proc model::centred {curve} {
     list [lmap value $inputs {expr {$value - $shift}}] $outputs
 }
 
+# Share of each integration's charge still to come at the end of its phase,
+# from bench ota_settle's time to 0.1% and a single pole. The phase is a
+# slot's p1, half a period less eight gaps. Returns {share cpu_s}.
+proc model::settling {folder} {
+    set log [spice $folder bench/ota_settle.sp ota_settle {} {{^let error = } "rusage all"}]
+    set settle_us [dict get [printed $log {settle_us}] settle_us]
+    list [settle_share $settle_us] [cpu_s $log]
+}
+
+proc model::settle_share {settle_us} {
+    if {![string is double -strict $settle_us] || $settle_us <= 0} {
+        error "'$settle_us' is no settling time"
+    }
+    set phase_us [expr {1e6*(0.5/$reference::master_hz - 8*20e-9)}]
+    expr {10**(-3.0*$phase_us/$settle_us)}
+}
+
 # Each slot's error on biquad 1's D and B and the input offsets of ota a
-# and ota b, from the zero-input block run. Returns a dict: errors, offsets,
-# cpu_s.
-proc model::charges {folder ratios curve} {
+# and ota b, from the zero-input block run, with biquad 1 from the netlist
+# first where one is given. The errors come from each slot's second and
+# third samples, 12.5 periods in all, because on the extraction the first
+# period after the operating point still carries a start-up transient (4.1
+# fC against 0.6 fC on channel 1 at tt, seed 1). Returns a dict: errors,
+# offsets, cpu_s.
+proc model::charges {folder ratios curve {first {}}} {
     set periods 12.5
-    set log [spice $folder bench/model_charges.sp charges [dict create periods $periods]]
+    set log [spice $folder bench/model_charges.sp charges [dict create periods $periods] {} $first]
     set path [file join $folder charges_plates.txt]
     file rename -force [file join $folder plates.txt] $path
     set samples [plates $path $periods]

@@ -52,19 +52,31 @@ proc offset::difference {levels} {
 # Bench use
 # ----------------------------------------------------------------------------
 
-proc offset::main {} {
+# offset.tcl [NETLIST]: biquad 1 from NETLIST, its extraction, in place of
+# the schematic
+proc offset::main {arguments} {
     variable samples
     variable tail
+    if {[llength $arguments] > 1} {
+        error "usage: offset.tcl [NETLIST]"
+    }
+    set first {}
+    set source "schematic biquad 1"
+    if {[llength $arguments] == 1} {
+        set first [list [file normalize [lindex $arguments 0]]]
+        set source "biquad 1 from [lindex $arguments 0]"
+    }
     set folder [model::environment]
     set ratios [model::ratios [file join $model::root spice slot_arrays.spice]]
 
     lassign [model::ota_curve $folder] curve cpu_curve
-    set charges [model::charges $folder $ratios $curve]
+    lassign [model::settling $folder] settle cpu_settle
+    set charges [model::charges $folder $ratios $curve $first]
     lassign [dict get $charges offsets] offset_a offset_b
 
     set params [file join $folder offset.params]
     model::write_params $params $curve $ratios [model::errors_both [dict get $charges errors] $ratios] \
-        [list $offset_a $offset_b $offset_a $offset_b] [list [expr {$::env(SIGNOFF_TEMP) + 273.15}] 0 0.0 [model::seed]]
+        [list $offset_a $offset_b $offset_a $offset_b] [list [expr {$::env(SIGNOFF_TEMP) + 273.15}] 0 0.0 [model::seed]] $settle
     set stimulus [file join $folder offset.stimulus]
     model::write_stimulus $stimulus [lrepeat [expr {4*$samples}] 0.0]
     set rows [model::simulate $folder [model::compile $folder] $params $stimulus offset]
@@ -77,13 +89,13 @@ proc offset::main {} {
         puts [format "slot%d_dc_mv = %.4f" $slot [expr {1e3*[dict get $levels $slot]}]]
     }
     puts [format "ota_a_offset_mv = %.4f" [expr {1e3*$offset_a}]]
-    puts [format "cpu_s = %.1f" [expr {$cpu_curve + [dict get $charges cpu_s]}]]
+    puts [format "cpu_s = %.1f" [expr {$cpu_curve + $cpu_settle + [dict get $charges cpu_s]}]]
     puts [format "difference_mv = %.4f" [expr {1e3*[difference $levels]}]]
-    puts "note: difference_mv comes from the real-number model, with each slot's error charge measured on biquad 1 (block deck) and put on biquad 2 as well"
+    puts "note: difference_mv comes from the real-number model, with each slot's error charge measured on the block deck with $source and put on biquad 2 as well"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "offset.tcl"} {
-    if {[catch {offset::main} message]} {
+    if {[catch {offset::main $argv} message]} {
         puts stderr "offset: $message"
         exit 1
     }

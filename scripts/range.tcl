@@ -10,7 +10,7 @@ namespace eval range {
 
     # Tone records: 512 slot samples after 400, the tone on bin 67
     # (1363.6 Hz), so that every harmonic lands on a bin of its own
-    variable settle    400
+    variable lead      400
     variable record    512
     variable tone_bin  67
 
@@ -120,14 +120,14 @@ proc range::run {folder image params inputs name} {
 # worst THD over the four OTAs and the bandpass output's tone, for a tone
 # of the given input amplitude
 proc range::tone {folder image params volts} {
-    variable settle
+    variable lead
     variable record
     variable tone_bin
     set inputs {}
-    for {set n 0} {$n < $settle + $record} {incr n} {
+    for {set n 0} {$n < $lead + $record} {incr n} {
         lappend inputs [expr {$volts*sin(2*3.14159265358979*$tone_bin*$n/$record)}]
     }
-    set rows [lrange [run $folder $image $params $inputs tone] $settle end]
+    set rows [lrange [run $folder $image $params $inputs tone] $lead end]
     set worst 0.0
     foreach column {2 3 4 5} {
         set samples [lmap row $rows {lindex $row $column}]
@@ -138,10 +138,10 @@ proc range::tone {folder image params volts} {
 
 # In-band rms of the bandpass output with no input
 proc range::noise {folder image params} {
-    variable settle
+    variable lead
     variable noise_record
     variable band
-    set rows [lrange [run $folder $image $params [lrepeat [expr {$settle + $noise_record}] 0.0] noise] $settle end]
+    set rows [lrange [run $folder $image $params [lrepeat [expr {$lead + $noise_record}] 0.0] noise] $lead end]
     band_rms [lmap row $rows {lindex $row 5}] [reference::sample_hz] {*}$band
 }
 
@@ -161,6 +161,7 @@ proc range::main {} {
     set seed [model::seed]
 
     lassign [model::ota_curve $folder] curve cpu_curve
+    lassign [model::settling $folder] settle cpu_settle
     set log [model::spice $folder bench/ota_noise.sp ota_noise]
     set share [dict get [model::printed $log {share}] share]
     set image [model::compile $folder]
@@ -209,6 +210,7 @@ proc range::main {} {
     puts [format "ktc_uv = %.2f" [expr {1e6*$ktc}]]
     puts [format "ota_uv = %.2f" [expr {1e6*$ota}]]
     puts [format "noise_uv = %.2f" [expr {1e6*$total}]]
+    puts [format "cpu_s = %.1f" [expr {$cpu_curve + $cpu_settle + [model::cpu_s $log]}]]
     puts [format "dr_db = %.2f" [expr {20*log10($swing/$total)}]]
     puts "note: dr_db comes from the real-number model: the 1% THD swing of channel 12's bandpass output on the OTA transfer curve (bench ota_gain) over its in-band sampled noise, kT/C plus the OTA's share from .noise (bench ota_noise), an estimate"
 }

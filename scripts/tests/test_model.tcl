@@ -136,6 +136,15 @@ test offset-empty {an offset from no samples fails} -body {
     model::input_offset {} {} {}
 } -returnCodes error -match glob -result {*as many*}
 
+test settle-known {settling to 0.1% in a whole phase leaves 0.1%, in half of it 1e-6} -body {
+    set phase_us [expr {1e6*(0.5/$reference::master_hz - 8*20e-9)}]
+    list [format %.2e [model::settle_share $phase_us]] [format %.2e [model::settle_share [expr {$phase_us/2}]]]
+} -result {1.00e-03 1.00e-06}
+
+test settle-garbled {a settling time that is no number fails} -body {
+    model::settle_share abc
+} -returnCodes error -match glob -result {*no settling time*}
+
 test printed {printed figures are read, and a missing one fails} -body {
     set values [model::printed "share = 0.47\nota_out_uv = 50.0\n" {share}]
     list [dict get $values share] [catch {model::printed "share = 0.47" {ktc_uv}}]
@@ -167,7 +176,7 @@ proc ideal_params {errors offsets {extra {}}} {
         }
     }
     set path [file join $::folder model_[incr ::scratches].params]
-    model::write_params $path [list $inputs $outputs] $ratios $errors $offsets {300.0 0 0.0 1}
+    model::write_params $path [list $inputs $outputs] $ratios $errors $offsets {300.0 0 0.0 1} 0.0
     if {$extra ne ""} {
         set handle [open $path a]
         puts $handle $extra
@@ -227,6 +236,16 @@ test model-error-charge {an error on slot 2's D2 moves its output alone, by erro
     set U2 [dict get [reference::coefficients ch12] U2]
     list [format %.4f [expr {[lindex $levels 2]*$U2/1e-4}]] [format %.4f [expr {1e3*[lindex $levels 1]}]]
 } -result {1.0000 0.0000}
+
+test model-settle {a phase that leaves 1% of each step moves the ring} -body {
+    set path [ideal_params [no_errors] {0 0 0 0} "state 1 0.0 0.3 0.0 0.0"]
+    set handle [open $path a]
+    puts $handle "settle 1e-2"
+    close $handle
+    set slow [lsearch -all -inline -index 1 [run_model $path 100] 1]
+    set fast [lsearch -all -inline -index 1 [run_model [ideal_params [no_errors] {0 0 0 0} "state 1 0.0 0.3 0.0 0.0"] 100] 1]
+    expr {abs([lindex $slow end 3] - [lindex $fast end 3]) > 1e-3}
+} -result 1
 
 test model-garbled {a parameter file without its slots fails} -body {
     set path [scratch "offset 0 0 0 0\nnoise 300 0 0 1"]

@@ -1,0 +1,50 @@
+# Hunvox real-number model
+
+hunvox_model.sv is a real-number SystemVerilog model of both biquads and the full-wave rectifier, run in Icarus (`iverilog -g2012`). It serves one slot a master period, as the chip does, and holds each slot's state as the voltage across its own D and B capacitors. Every number it uses comes from a parameter file that the model's benches write from transistor runs at the corner and seed of the run, so the model holds no design value of its own.
+
+## 1. Equations
+
+Each integrator of each slot follows equation 1a of Chang and Tong, "A micropower-compatible time-multiplexed SC speech spectrum analyzer design" (section II), written as charge conservation at the OTA's summing node. With w the voltage across the integrating capacitor, y the OTA's output, e the summing node, x the voltage on each input capacitor's far plate and k that capacitor over the integrating one, a period gives
+
+    (1 + F) w_new = w_old + error + noise - sum(k x) + sum(k) e
+    y = w_new + e,   e = -(g(y) + offset)
+
+where g is the OTA's inverse transfer curve and F is zero for the undamped D integrators. The model solves the second line for y on the tabulated curve, so finite gain and clipping follow the transistors, and a clipped OTA stays at the end of its curve while e takes up the charge. With an ideal OTA and no errors this is exactly the Tcl reference of the difference equations (scripts/reference.tcl), which a test checks. The phases of one period are served in this order:
+
+1. biquad 2, p1: ota d integrates A2 from ota c and J2 from ota b's output held from the slot's previous period, damped by F2
+2. biquad 2, p2: ota c integrates U2 from ota d
+3. biquad 1, p1: ota a integrates U1 from ota b's held output
+4. biquad 1, p2: ota b integrates A1 from ota a and J1 from the input sample, damped by F1
+
+Each phase ends short of its new state by the settling share. The rectifier gives the magnitude of ota d's held output one period later, with the sign decided on that same output, as the sign stage does at gain 1.
+
+## 2. Parameters
+
+The parameter file is plain text, one keyword a line, as listed in the following table.
+
+| Keyword | Values | Source |
+|---|---|---|
+| curve | least and largest output, point count, then the OTA input for each even output step | bench ota_gain (DC sweep of ota_fc with bias_gen), centred on zero |
+| slot | slot, biquad, integrating capacitor (pF), U, A, F and J over it, error on D and on B (V a period) | capacitors read from spice/slot_arrays.spice by scripts/capacitors.tcl, errors from the zero-input block run |
+| offset | input offsets of ota a, b, c and d (V) | ota a and ota b from the block run's summing nodes, reused for ota c and ota d |
+| noise | temperature (K), kT/C on or off, OTA share of kT/C, seed | corner temperature, bench ota_noise |
+| settle | share of a step left at the end of a slot's p1 | bench ota_settle's time to 0.1%, single pole |
+| state | slot and its four integrator voltages (optional) | first sample of a transistor run |
+
+The error of each slot is the part of its period that the charge equations do not explain, computed from the block deck's own samples of the slot's plates and summing nodes at the end of the slot's period (bench/model_charges.sp, 12.5 master periods with no input). It gathers charge injection, clock feedthrough and the parasitic paths of the slot's own switches. The block deck holds biquad 1 only, so each slot's error charge measured there is put on biquad 2's capacitors as well.
+
+Noise is an estimate, because ngspice has no periodic noise analysis. Every switched capacitor of a slot adds its sampled kT/C on both sides, 4kT k/C on the differential output per period, and the OTA adds the share of that which bench ota_noise gives from .noise.
+
+## 3. Figures
+
+Three command benches of signoff/hunvox.toml run the model, each through its own script, which runs the transistor benches, writes the parameter file and prints the figure.
+
+| Bench | Script | Transistor runs | Figure |
+|---|---|---|---|
+| agreement | scripts/agreement.tcl | ota_gain, ota_settle, model_charges, model_ring (channel 12 released from full scale, 100 master periods) | largest difference between the model and the transistors over the peak, channel 12's biquad 1 output at the end of its periods |
+| offset | scripts/offset.tcl | ota_gain, ota_settle, model_charges | largest less least DC of the four slots' bandpass outputs after 600 samples of each slot |
+| range | scripts/range.tcl | ota_gain, ota_settle, ota_noise | 1% THD swing of channel 12's bandpass output over its noise from 1300 to 1430 Hz, with the kT/C and OTA parts printed beside it |
+
+The 1% THD point is found by bisection on the input amplitude of a tone at 1363.6 Hz (bin 67 of 512 slot samples), judged on the worst of the four OTAs with harmonics 2 to 7 folded into the first Nyquist zone. The noise is the band's share of a 16,384-sample record of ota d with no input.
+
+`make model` runs the three benches at tt, the offset over its 16 seeds.
