@@ -106,11 +106,12 @@ module hunvox_model;
   // integrator of c_pf, sampled and emptied once a period on both sides,
   // plus the OTA's share
   function automatic real sampled_noise(input real k, input real c_pf);
-    real variance;
+    real variance, switch_part, ota_part;
     if (!ktc_on && ota_share == 0.0) return 0.0;
     variance = 4.0 * BOLTZMANN * temperature_k * k / (c_pf * 1e-12);
-    return $sqrt(variance) * (ktc_on ? gaussian() : 0.0)
-         + $sqrt(ota_share * variance) * gaussian();
+    switch_part = gaussian();
+    ota_part = gaussian();
+    return $sqrt(variance) * (ktc_on ? switch_part : 0.0) + $sqrt(ota_share * variance) * ota_part;
   endfunction
 
   // ----------------------------------------------------------------------------

@@ -173,7 +173,7 @@ proc range::main {} {
 
     # 1% THD swing
     set params [file join $folder quiet.params]
-    model::write_params $params $curve $ratios $zero {0 0 0 0} [list $temperature 0 0.0 $seed]
+    model::write_params $params $curve $ratios $zero {0 0 0 0} [list $temperature 0 0.0 $seed] $settle
     lassign [tone $folder $image $params $low_volts] low_thd
     lassign [tone $folder $image $params $high_volts] high_thd
     if {$low_thd >= $thd_pct || $high_thd <= $thd_pct} {
@@ -196,10 +196,10 @@ proc range::main {} {
 
     # sampled noise, an estimate: switch kT/C, then the OTA's share of it
     set params [file join $folder ktc.params]
-    model::write_params $params $curve $ratios $zero {0 0 0 0} [list $temperature 1 0.0 $seed]
+    model::write_params $params $curve $ratios $zero {0 0 0 0} [list $temperature 1 0.0 $seed] $settle
     set ktc [noise $folder $image $params]
     set params [file join $folder ota.params]
-    model::write_params $params $curve $ratios $zero {0 0 0 0} [list $temperature 0 $share [expr {$seed + 1000}]]
+    model::write_params $params $curve $ratios $zero {0 0 0 0} [list $temperature 0 $share [expr {$seed + 1000}]] $settle
     set ota [noise $folder $image $params]
     set total [expr {sqrt($ktc*$ktc + $ota*$ota)}]
 
