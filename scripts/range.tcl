@@ -162,7 +162,7 @@ proc range::main {} {
 
     lassign [model::ota_curve $folder] curve cpu_curve
     lassign [model::settling $folder] settle cpu_settle
-    set log [model::spice $folder bench/ota_noise.sp ota_noise]
+    set log [model::spice $folder bench/ota_noise.sp ota_noise {} {{^let share = } "rusage all"}]
     set share [dict get [model::printed $log {share}] share]
     set image [model::compile $folder]
     set zero {}
