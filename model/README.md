@@ -48,3 +48,26 @@ Three command benches of signoff/hunvox.toml run the model, each through its own
 The 1% THD point is found by bisection on the input amplitude of a tone at 1363.6 Hz (bin 67 of 512 slot samples), judged on the worst of the four OTAs with harmonics 2 to 7 folded into the first Nyquist zone. The noise is the band's share of a 16,384-sample record of ota d with no input.
 
 `make model` runs the three benches at tt, the offset over its 16 seeds.
+
+## 4. Results
+
+The following table gives the model's figures, each from `signoff sim signoff/hunvox.toml BENCH --corner CORNER -j 1`, with the offset over `--samples 16` at tt. The limits are the specification's. CPU seconds are ngspice's own counts for the transistor runs of one corner or seed, taken with the cores shared.
+
+| Row | Limit | tt | ss_cold | ff_hot | CPU s |
+|---|---|---|---|---|---|
+| agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | 407 to 479 |
+| offset | <= 6 mV | 0.960 mV worst of 16 seeds (0.085 to 0.960) | | | 98 to 149 a seed |
+| range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | 8 to 10 |
+| range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | |
+
+The range figure's parts are given in the following table. The swing is the bandpass output's rms at the input level where the worst OTA reaches 1% THD, and the noise is an estimate.
+
+| Corner | Swing (mV rms) | kT/C (uV rms) | OTA (uV rms) | OTA share | Noise (uV rms) |
+|---|---|---|---|---|---|
+| tt | 582.9 | 174.6 | 119.9 | 0.471 | 211.8 |
+| ss_cold | 534.3 | 160.4 | 110.6 | 0.475 | 194.8 |
+| ff_hot | 583.6 | 190.6 | 131.6 | 0.476 | 231.7 |
+
+The swing is 0.82 V peak differential at tt, past the design's full scale of 0.5 V, because on the transfer curve alone the loop holds its distortion below 1% until an OTA nears the end of its curve. The curve of bench ota_gain holds the common mode with an ideal loop, so the swing leaves out any distortion of the switches and of cmfb_sc.
+
+The offset's error charges come from the extracted biquad 1 in the block deck. The offsets of ota c and ota d are taken from ota a and ota b, and biquad 2's error charges from biquad 1's, because biquad 2 is not drawn. With channel 12's damping capacitor wired to its own side (tests/faults/slot12_damping_side.patch) the agreement bench gave 44.9% at tt.
