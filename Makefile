@@ -187,8 +187,8 @@ build/crossings/%.txt:
 
 .PHONY: model
 
-# the model's rows at tt, offset over its 16 seeds
+# the model's rows at tt, offset over its 16 seeds two at a time
 model: all
 	signoff sim signoff/hunvox.toml agreement --corner tt --out build/model/agreement
 	signoff sim signoff/hunvox.toml range --corner tt --out build/model/range
-	signoff sim signoff/hunvox.toml offset --corner tt --samples 16 --out build/model/offset
+	signoff sim signoff/hunvox.toml offset --corner tt --samples 16 -j 2 --out build/model/offset
