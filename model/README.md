@@ -71,3 +71,5 @@ The range figure's parts are given in the following table. The swing is the band
 The swing is 0.82 V peak differential at tt, past the design's full scale of 0.5 V, because on the transfer curve alone the loop holds its distortion below 1% until an OTA nears the end of its curve. The curve of bench ota_gain holds the common mode with an ideal loop, so the swing leaves out any distortion of the switches and of cmfb_sc.
 
 The offset's error charges come from the extracted biquad 1 in the block deck. The offsets of ota c and ota d are taken from ota a and ota b, and biquad 2's error charges from biquad 1's, because biquad 2 is not drawn. With channel 12's damping capacitor wired to its own side (tests/faults/slot12_damping_side.patch) the agreement bench gave 44.9% at tt.
+
+At the crossings of bench/crossings.toml (`signoff sim bench/crossings.toml range --corner tt_hot_lv,ff_hot_lv -j 1`), tt at 1.08 V and 85 C gave 65.80 dB (swing 451.4 mV rms, noise 231.4 uV rms), short of the stretch row. At ff_hot_lv the range bench stopped, because bench ota_gain's own measures of the gain at +-0.6 V fail where the OTA does not reach that swing.
