@@ -6,7 +6,7 @@ The offset row's figure comes from the real-number model, whose per-slot error c
 
 ## 2. Start-up on the extraction
 
-The first version took each slot's first two samples (8.5 master periods). On the schematic biquad 1 this gave the same errors as the later samples within about 10% (tt, seed 1). On the extracted biquad 1 it did not: channel 1 gave 4.12 fC from its first two samples and 0.61 and 0.49 fC from the next two pairs, and the four slots fell in the order in which they are first served (4.12, 2.57, 1.19 and 0.27 fC), which is the mark of a transient still decaying from the operating point. The run was 16.5 periods of the block deck with the extraction at tt, seed 1, from build/try/ext12.tcl, a one-off driver of the same procedures.
+The first version took each slot's first two samples (8.5 master periods). On the schematic biquad 1 this gave the same errors as the later samples within about 10% (tt, seed 1). On the extracted biquad 1 it did not: channel 1 gave 4.12 fC from its first two samples and 0.61 and 0.49 fC from the next two pairs, and the four slots fell in the order in which they are first served (4.12, 2.57, 1.19 and 0.27 fC), which is the mark of a transient still decaying from the operating point. The run was 16.5 periods of the block deck with the extraction at tt, seed 1, driven by hand through the same procedures (model::spice, model::plates and model::errors) with each pair of samples in turn.
 
 The charges bench now runs 12.5 periods and takes each slot's second and third samples. With the first pair the difference offset at tt, seed 1 read 1.98 mV.
 
