@@ -43,8 +43,6 @@ module hunvox_model;
   real w3 [0:3];
   real w4 [0:3];
 
-  real stimulus [];
-
   localparam real BOLTZMANN = 1.380649e-23;
 
   // ----------------------------------------------------------------------------
@@ -172,17 +170,18 @@ module hunvox_model;
   endtask
 
   // ----------------------------------------------------------------------------
-  // Parameter and stimulus files
+  // Parameter file
   // ----------------------------------------------------------------------------
 
-  task automatic fail(input [8*80:1] message);
+  task automatic fail(input [8*128:1] message);
     $display("ERROR: %0s", message);
     $finish(1);
   endtask
 
   task automatic read_params(input [8*512:1] path);
-    integer fd, count, k, slot, biquad, index, s;
+    integer fd, count, k, slot, biquad, index, s, character;
     reg [8*16:1] word;
+    reg [8*512:1] line;
     real value [0:8];
     integer have_curve, have_slots, have_offset, have_noise, have_settle;
     have_settle = 0;
@@ -193,6 +192,17 @@ module hunvox_model;
     fd = $fopen(path, "r");
     if (fd == 0) fail("cannot open the parameter file");
     while (!$feof(fd)) begin
+      // a line opened by '#' is a comment
+      character = $fgetc(fd);
+      while (character == " " || character == "\t" || character == "\n" || character == "\r")
+        character = $fgetc(fd);
+      if (character == -1) break;
+      if (character == "#") begin
+        count = $fgets(line, fd);
+        continue;
+      end
+      count = $ungetc(character, fd);
+
       word = "";
       count = $fscanf(fd, "%s", word);
       if (count != 1) break;
@@ -243,61 +253,33 @@ module hunvox_model;
       fail("the parameter file lacks a curve, eight slot lines, the offsets, the noise or the settling");
   endtask
 
-  task automatic read_stimulus(input [8*512:1] path);
-    integer fd, count, k;
-    real sample;
-    fd = $fopen(path, "r");
-    if (fd == 0) fail("cannot open the stimulus file");
-    if ($fscanf(fd, "%d", count) != 1 || count < 1) fail("stimulus count");
-    stimulus = new[count];
-    for (k = 0; k < count; k++) begin
-      if ($fscanf(fd, "%f", sample) != 1) fail("stimulus sample");
-      stimulus[k] = sample;
-    end
-    $fclose(fd);
+  // ----------------------------------------------------------------------------
+  // Full-wave rectifier
+  // ----------------------------------------------------------------------------
+
+  // ota d's output as the sign stage holds it into the next period
+  real rectifier_held = 0.0;
+
+  // Gives the sample of the period before, the sign decided on that same
+  // output, and holds y4 for the next period
+  task automatic rectify(input real y4, output real rect);
+    rect = rectifier_held < 0.0 ? -rectifier_held : rectifier_held;
+    rectifier_held = y4;
   endtask
 
   // ----------------------------------------------------------------------------
-  // Run
+  // Clear
   // ----------------------------------------------------------------------------
 
-  // Period m serves slot m mod 4, as on the chip after reset. Each row gives
-  // the four OTA outputs at the period's end and the rectified sample of the
-  // slot served in the period before.
-  // +only=K serves slot K alone, for runs that follow one channel
-  initial begin : run
-    reg [8*512:1] params_path, stimulus_path, out_path;
-    integer out, m, slot, only;
-    real y1, y2, y3, y4, last, rect;
+  // every slot's B and D emptied, as clear does on the chip
+  task automatic clear_state();
+    integer slot;
     for (slot = 0; slot < 4; slot++) begin
       w1[slot] = 0.0;
       w2[slot] = 0.0;
       w3[slot] = 0.0;
       w4[slot] = 0.0;
     end
-    if (!$value$plusargs("params=%s", params_path)) fail("no +params");
-    if (!$value$plusargs("stimulus=%s", stimulus_path)) fail("no +stimulus");
-    if (!$value$plusargs("out=%s", out_path)) fail("no +out");
-    if (!$value$plusargs("only=%d", only)) only = -1;
-    read_params(params_path);
-    read_stimulus(stimulus_path);
-    out = $fopen(out_path, "w");
-    if (out == 0) fail("cannot open the output file");
-
-    last = 0.0;
-    for (m = 0; m < stimulus.size(); m++) begin
-      slot = m % 4;
-      if (only >= 0 && slot != only) continue;
-
-      // full-wave rectifier: the sign decided on ota d's held output
-      rect = last < 0.0 ? -last : last;
-
-      serve(slot, stimulus[m], y1, y2, y3, y4);
-      $fdisplay(out, "%0d %0d %.9e %.9e %.9e %.9e %.9e", m, slot, y1, y2, y3, y4, rect);
-      last = y4;
-    end
-    $fclose(out);
-    $finish(0);
-  end
+  endtask
 
 endmodule

@@ -377,7 +377,8 @@ proc model::errors_both {errors ratios} {
 proc model::compile {folder} {
     variable root
     set image [file join $folder hunvox_model.vvp]
-    if {[catch {exec iverilog -g2012 -o $image [file join $root model hunvox_model.sv] 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -s hunvox_run -o $image [file join $root model hunvox_model.sv] \
+                    [file join $root model hunvox_run.sv] 2>@1} message]} {
         error "iverilog: $message"
     }
     return $image

@@ -2,6 +2,15 @@
 
 hunvox_model.sv is a real-number SystemVerilog model of both biquads and the full-wave rectifier, run in Icarus (`iverilog -g2012`). It serves one slot a master period, as the chip does, and holds each slot's state as the voltage across its own D and B capacitors. Every number it uses comes from a parameter file that the model's benches write from transistor runs at the corner and seed of the run, so the model holds no design value of its own.
 
+The model is split into a core and a top module, as listed in the following table, so that a testbench can instantiate the core and serve its slots itself.
+
+| File | Module | Contents |
+|---|---|---|
+| hunvox_model.sv | hunvox_model | state of every slot, parameter file reader, tasks serve, rectify and clear_state, no process of its own |
+| hunvox_run.sv | hunvox_run | stimulus reader and the run of the model's benches (+params, +stimulus, +out, +only), slot m mod 4 in period m |
+
+scripts/model.tcl compiles both files with hunvox_run as the root. The slot sequencer's testbench (rtl/slot_seq_tb.sv, `make logic`) compiles the core alone, serves it from slot_seq's slot bus and checks the tags of its rectified samples, with the test values of tests/cases/slot_seq_params.txt.
+
 ## 1. Equations
 
 Each integrator of each slot follows equation 1a of Chang and Tong, "A micropower-compatible time-multiplexed SC speech spectrum analyzer design" (section II), written as charge conservation at the OTA's summing node. With w the voltage across the integrating capacitor, y the OTA's output, e the summing node, x the voltage on each input capacitor's far plate and k that capacitor over the integrating one, a period gives
@@ -20,7 +29,7 @@ Each phase ends short of its new state by the settling share. The rectifier give
 
 ## 2. Parameters
 
-The parameter file is plain text, one keyword a line, as listed in the following table.
+The parameter file is plain text, one keyword a line, as listed in the following table. A line opened by # is a comment.
 
 | Keyword | Values | Source |
 |---|---|---|
