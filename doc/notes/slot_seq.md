@@ -37,7 +37,7 @@ Both testbenches run in Icarus. The results below come from `make -f Makefile -f
 
 | Bench | Stimulus | Figure | Result |
 |---|---|---|---|
-| rtl/slot_seq_tb.sv | 400 periods, seeded resets at random points of a period | failures | 0 of 475 checks |
+| rtl/slot_seq_tb.sv, around the real-number model | 400 periods, seeded resets at random points of a period, each served slot updated in the model (model/hunvox_model.sv with the test parameters of tests/cases/slot_seq_params.txt) and each rectified sample checked against its out_slot and out_valid tags | failures | 0 of 475 checks and 294 tagged samples |
 | rtl/slot_seq_reset_tb.sv | reset with the clock stopped, with it running, and again mid-period | unknown_outputs | 0 of 1130 samples |
 
-The planted fault tests/faults/slot_seq_valid_after_reset.patch sets out_valid on every edge. The logic bench then reports 38 failures, one for each first period after a reset.
+The planted fault tests/faults/slot_seq_valid_after_reset.patch sets out_valid on every edge. The logic bench then reports 76 failures, two for each of the 38 resets (the sequence check and the check that out_valid stays low while no sample is held).
