@@ -115,7 +115,7 @@ build/gds/biquad1.gds: layout/biquad1.py build/netlist/biquad1.spice
 
 build/netlist/biquad1_extracted.spice: build/gds/biquad1.gds build/netlist/biquad1.spice layout/extraction.py
 	signoff extract -D extracted= --out build/signoff/biquad1_extract signoff/biquad1.toml biquad1
-	python3 layout/extraction.py build/extracted/biquad1.spice $@
+	python3 layout/extraction.py build/extracted/biquad1.spice build/netlist/biquad1.spice $@
 
 # ----------------------------------------------------------------------------
 # Checks

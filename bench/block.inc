@@ -42,6 +42,14 @@
 .param r_phase={r_slot/4} r_reset={r_slot/2}
 .param ramp_phase={corner == 1 ? 2.34n : (corner == 2 ? 1.06n : 1.5n)}
 
+* The CMFB control nodes have no DC path, so the operating point left them
+* at 0.16 V, where leakage balances, and both OTAs' output common mode then
+* rose by 0.44 V in the first 4 us, a ramp on which some psrr seeds stopped.
+* They start at the level that they settle to before the first edge, 6 to
+* 9 mV above vbn at each corner.
+.param cm_start={corner == 1 ? 0.416 : (corner == 2 ? 0.334 : 0.377)}
+.ic v(xdut.xbq1.xcore.bcm)={cm_start} v(xdut.xbq1.xcore.dcm)={cm_start}
+
 * ----------------------------------------------------------------------------
 * Supply and input
 * ----------------------------------------------------------------------------
