@@ -46,7 +46,7 @@ Magic took 44 to 48 s for 580 MIM units, well under the 2 to 3 minutes per 256 u
 
 ## 4. Extracted netlist
 
-Magic's netlist is flat, writes every finger as a transistor of its own and names a net xs1_bps for xs1/bps. layout/extraction.py merges parallel fingers back into one device with their summed width, areas and perimeters (1,528 fingers into 370 devices), and names the slot nets xs1.bps, which ngspice calls xdut.xbq1.xs1.bps as in the schematic. The block and whole-circuit benches preset and probe a slot's plates by that name from inside the deck's own subcircuits, where signoff does not rename them. biquad1 names this netlist as its `extracted` in both configurations, and signoff compares it with the schematic and with Magic's capacitance before any run. make builds it from `signoff extract` with that key set empty.
+Magic's netlist is flat, writes every finger as a transistor of its own and names a net xs1_bps for xs1/bps. layout/extraction.py merges parallel fingers back into one device with their summed width, areas and perimeters (1,528 fingers into 370 devices), and names every net below an instance as the schematic does (xs1.bps, xcore.xbota.foldp), which ngspice calls xdut.xbq1.xs1.bps as in the schematic. It also gives each schematic capacitor's name to one drawn unit on the same nets, so that the capacitor's inner node exists too. The block and whole-circuit benches preset, probe and guess biquad 1's nodes by these names from inside the deck's own subcircuits, where signoff does not rename them. biquad1 names this netlist as its `extracted` in both configurations, and signoff compares it with the schematic and with Magic's capacitance before any run. make builds it from `signoff extract` with that key set empty.
 
 ## 5. Open points
 
