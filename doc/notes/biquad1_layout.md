@@ -39,8 +39,10 @@ The figures below were made by the commands named in the table. The layout gaine
 | Extraction and match | 48.6 s wall, on the layout before the shields | `signoff extract signoff/biquad1.toml biquad1` |
 | Wiring capacitance | 31,074 fF in all (biquad1.wiring_fF) | `signoff run signoff/biquad1.toml -j 2` |
 | Resonance on the extraction | 0.087, 0.081 and 0.119% at tt, ss_cold and ff_hot (row: at most 2%) | same, ringdown bench |
+| Resonance on the extraction, CMFB start of the block deck | 0.085% at tt, 0.116% at ff_hot | `signoff sim signoff/biquad1.toml ringdown --corner tt`, `signoff sim signoff/hunvox.toml ringdown --corner ff_hot` |
 | Planted fault | the missing top-plate via is caught by LVS (96 MIM groups in the layout against 64) | same, fault biquad1_top_plate_via |
 | Supply rejection on the extraction | 50.3 to 50.8 dB over 2 seeds at tt (row: at least 36 dB), 6 min 56 s wall | `signoff sim signoff/hunvox.toml psrr --corner tt --samples 2` |
+| Supply rejection on the extraction, CMFB start of the block deck | 49.92 to 51.34 dB over 16 seeds at tt, worst at sample 7, 52.42 dB at ss_cold and 48.62 dB at ff_hot without mismatch | `signoff sim signoff/hunvox.toml psrr --corner tt --samples 16 -j 1` with biquad 1's layout key, and `--corner ss_cold,ff_hot --samples 0` |
 
 Magic took 44 to 48 s for 580 MIM units, well under the 2 to 3 minutes per 256 units that the plan assumed.
 

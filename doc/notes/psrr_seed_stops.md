@@ -21,3 +21,5 @@ bench/block.inc gives both control nodes an initial condition at the level to wh
 With the initial condition, the outputs moved by less than 3 mV in the first 10 us at each corner, against 0.44 V before, and all 16 seeds ran to their end at tt. The worst figure is 70.68 dB at sample 3, and the 16 figures span 70.68 to 85.85 dB (`signoff sim signoff/hunvox.toml psrr --corner tt --samples 16 -j 2`, 53.8 CPU minutes for 688 master periods, 4.7 s a period with other runs sharing the cores). No solver setting was changed.
 
 The level is chosen by the supply, as the drive resistances of the block deck are, so a crossing corner with a supply of another corner's starts up to about 80 mV off. That still leaves a smaller start than the 0.21 V of the operating point.
+
+On the extracted biquad 1, which signoff/hunvox.toml now simulates, all 16 seeds ran to their end as well, giving 49.92 dB at worst (sample 7) and 51.34 dB at best, with the worst change in period 2 (slot 2) in every seed (`signoff sim` with biquad 1's layout key, `--corner tt --samples 16 -j 1`, 98.5 CPU minutes in all). Each run without the step cost 6.8 to 11.1 CPU s and 1,020 to 1,142 Newton iterations a master period on the extraction, against 3.8 to 6.2 s and 659 to 664 iterations on the schematic, with six to ten other runs sharing the cores. Without mismatch the extraction gave 52.42 dB at ss_cold and 48.62 dB at ff_hot (`--corner ss_cold,ff_hot --samples 0`).
