@@ -87,7 +87,7 @@ make run
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. It also needs ngspice, xschem, Yosys, Icarus Verilog, KLayout, Magic, Netgen, Python 3, gnuplot (Debian's gnuplot-nox) and Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that it uses and runs `make test`, which runs the Tcl tests and then `signoff run` on both configurations, signoff/hunvox.toml (the whole front end, kind models) and signoff/biquad1.toml (the drawn biquad 1, kind analog).
+The project needs `signoff`, the sign-off command installed on the machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. It also needs ngspice, xschem, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with its flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3, gnuplot (Debian's gnuplot-nox) and Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that it uses and runs `make test`, which runs the Tcl tests and then `signoff run` on both configurations, signoff/hunvox.toml (the whole front end, kind models) and signoff/biquad1.toml (the drawn biquad 1, kind analog).
 
 The following targets run what CI leaves out, and their results are recorded in doc/.
 
@@ -97,6 +97,9 @@ The following targets run what CI leaves out, and their results are recorded in 
 | make topology | the check of equation 1a on transistors (R1) at tt |
 | make cpu | CPU seconds, Newton iterations and time points per master period of the block and whole-circuit decks at tt |
 | make crossings | the block benches at the crossing corners, written to doc/crossings.md |
+| make model | the model's rows at tt, offset over its 16 seeds |
+| make flow | slot_seq through the kit's stock OpenROAD flow into build/flow |
+| make plots | the benches behind the datasheet's curves, and the curves in doc/img |
 
 ## 4. Tree
 
@@ -107,10 +110,11 @@ The repository holds one folder for each view, as listed in the following table.
 | xschem | leaf cells and their symbols: ota_fc, cmfb_sc, bias_gen, clk_gen, slot_drv, sw_tg, sw_n, strongarm |
 | layout | the KLayout script that draws biquad 1's core with the kit's PCells, its picture and the preparation of its extraction |
 | spice | levels above the leaf cells: slot arrays, biquads, sign stage, top level |
-| rtl | slot_seq in SystemVerilog with its self-checking bench and reset test, and the bench-only wrapper that starts its co-simulation in slot 3 |
-| flow | synthesis of slot_seq to sg13g2 standard cells |
+| rtl | slot_seq in SystemVerilog with its self-checking bench around the model and its reset test, and the bench-only wrapper that starts its co-simulation in slot 3 |
+| model | the real-number SystemVerilog model of both biquads and the rectifier, run in Icarus |
+| flow | synthesis of slot_seq to sg13g2 standard cells for the transistor benches, and its run through the kit's OpenROAD flow (configuration, constraints, script) |
 | bench | one ngspice deck for each row, the clock, drive, CPU and OTA benches, and the configurations of the runs outside CI (long.toml, crossings.toml) |
 | scripts | Tcl measurements and references, with their tests in scripts/tests |
 | tests | planted faults and the cases of the script tests |
 | signoff | the locked limits, the two configurations and the pending list |
-| doc | design review, architecture notes, the crossing-corner table, design notes and pictures |
+| doc | datasheet, design review, architecture notes, the crossing-corner table, design notes and pictures |
