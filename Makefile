@@ -202,3 +202,25 @@ model: all
 	signoff sim signoff/hunvox.toml agreement --corner tt --out build/model/agreement
 	signoff sim signoff/hunvox.toml range --corner tt --out build/model/range
 	signoff sim signoff/hunvox.toml offset --corner tt --samples 16 -j 2 --out build/model/offset
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: plots
+
+PLOT_BENCHES := ringdown threshold rectifier offset
+
+PLOT_ARGS_threshold := --samples 1
+PLOT_ARGS_offset    := --samples 16 -j 2
+
+# A bench's log is written once its run has passed, so a later make only
+# draws. The offset seeds cost about 30 CPU minutes.
+plots: all $(PLOT_BENCHES:%=build/plots/%_tt.log)
+	tclsh scripts/datasheet_plots.tcl build/plots doc/img
+
+build/plots/%_tt.log: | all
+	@mkdir -p $(@D)
+	signoff sim signoff/hunvox.toml $* --corner tt $(PLOT_ARGS_$*) --out build/plots/$*_tt >$@.part 2>&1 \
+	  || { cat $@.part; exit 1; }
+	mv $@.part $@
