@@ -211,11 +211,12 @@ model: all
 
 PLOT_BENCHES := ringdown threshold rectifier offset
 
-PLOT_ARGS_threshold := --samples 1
+PLOT_ARGS_threshold := --samples 2 -j 1
 PLOT_ARGS_offset    := --samples 16 -j 2
 
 # A bench's log is written once its run has passed, so a later make only
-# draws. The offset seeds cost about 30 CPU minutes.
+# draws. The offset seeds cost about 30 CPU minutes. signoff takes no single
+# sample, so the threshold runs two seeds and the plot shows the first.
 plots: all $(PLOT_BENCHES:%=build/plots/%_tt.log)
 	tclsh scripts/datasheet_plots.tcl build/plots doc/img
 

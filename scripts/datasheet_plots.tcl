@@ -198,7 +198,16 @@ proc datasheet::log_x {path low high} {
     if {$at < 0} {
         error "$script holds no plot command"
     }
-    set lines [linsert $lines $at "set logscale x" "set xrange \[$low:$high\]"]
+    set tics {}
+    foreach decade {1 10 100 1000 10000 100000} {
+        foreach step {1 2 5} {
+            set tic [expr {$decade*$step}]
+            if {$tic >= $low && $tic <= $high} {
+                lappend tics $tic
+            }
+        }
+    }
+    set lines [linsert $lines $at "set logscale x" "set xrange \[$low:$high\]" "set xtics ([join $tics {, }])"]
     set handle [open $script w]
     puts $handle [join $lines \n]
     close $handle
@@ -224,10 +233,10 @@ proc datasheet::response_plot {runs drawn} {
     set series {}
     foreach slot {0 1 2 3} {
         set channel [string range [lindex $reference::channels $slot] 2 end]
-        lappend series [list $frequencies [dict get $gains $slot] "slot $slot, channel $channel" lines]
+        lappend series [list $frequencies [dict get $gains $slot] "channel $channel, slot $slot" lines]
     }
     set path [plot::png [file join $drawn slot_response.png] $series \
-        "Bandpass output of each slot, model with bench offset tt seed 1 parameters" \
+        "Bandpass gain, model at tt, bench offset seed 1 parameters" \
         "Input frequency (Hz)" "Gain (dB)"]
     log_x $path $sweep_low_hz $sweep_high_hz
 }
@@ -250,7 +259,7 @@ proc datasheet::ringdown_plot {runs drawn} {
         [list [lmap t $times {expr {1e3*$t}}] $values "biquad 1 output" lines] \
         [list $sample_times $samples "channel 12 samples" points]]
     plot::png [file join $drawn ringdown.png] $series \
-        [format "Channel 12 ring-down, transistors at tt, f0 %.1f Hz" [dict get $found f0_hz]] \
+        [format "Channel 12 ring-down on transistors at tt, fitted f0 %.1f Hz" [dict get $found f0_hz]] \
         "Time (ms)" "Differential output (V)"
 }
 
@@ -263,7 +272,7 @@ proc datasheet::rectifier_plot {runs drawn} {
         [list {-320 0 320} {320 0 320} "ideal |input|" lines] \
         [list $inputs $outputs "bench rectifier" points]]
     plot::png [file join $drawn rectifier_transfer.png] $series \
-        "Rectifier transfer, transistors at tt" \
+        "Rectifier transfer on transistors at tt, one level a period" \
         "Held ota d output (mV differential)" "Rectified output (mV differential)"
 }
 
@@ -294,7 +303,7 @@ proc datasheet::threshold_plot {runs drawn} {
     set last [lindex $rows end 0]
     lappend series [list [list $first $last] [list $middle $middle] [format "flip at %.3f mV" $middle] lines]
     plot::png [file join $drawn threshold_search.png] $series \
-        "Rectifier sign threshold by bisection, transistors at tt, seed 1" \
+        "Rectifier sign threshold bisection on transistors at tt, seed 1" \
         "Search step" "Input level (mV differential)"
 }
 
