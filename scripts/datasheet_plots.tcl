@@ -10,13 +10,11 @@ source [file join [file dirname [info script]] rectifier.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 
 namespace eval datasheet {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
-
     # tone sweep of the model, slot samples before and over the fit
     variable sweep_low_hz  100.0
     variable sweep_high_hz 5000.0
     variable sweep_points  48
-    variable tone_volts    0.05
+    variable tone_volts    0.05    ;# peak, differential
     variable lead          2000
     variable record        1024
 
@@ -187,8 +185,9 @@ proc datasheet::rectifier_pairs {table period count} {
 # Drawing
 # ----------------------------------------------------------------------------
 
-# plot::png has no log axis, so its own script is drawn again with one
-proc datasheet::log_x {path low high} {
+# plot::png sets no axis range or scale, so its own script is drawn again
+# with the settings given put ahead of the plot command
+proc datasheet::redraw {path settings} {
     set script [file rootname $path].gp
     set handle [open $script r]
     set text [read $handle]
@@ -198,6 +197,17 @@ proc datasheet::log_x {path low high} {
     if {$at < 0} {
         error "$script holds no plot command"
     }
+    set lines [linsert $lines $at {*}$settings]
+    set handle [open $script w]
+    puts $handle [join $lines \n]
+    close $handle
+    if {[catch {exec gnuplot $script 2>@1} message]} {
+        error "gnuplot: $message"
+    }
+    return $path
+}
+
+proc datasheet::log_x {path low high} {
     set tics {}
     foreach decade {1 10 100 1000 10000 100000} {
         foreach step {1 2 5} {
@@ -207,14 +217,7 @@ proc datasheet::log_x {path low high} {
             }
         }
     }
-    set lines [linsert $lines $at "set logscale x" "set xrange \[$low:$high\]" "set xtics ([join $tics {, }])"]
-    set handle [open $script w]
-    puts $handle [join $lines \n]
-    close $handle
-    if {[catch {exec gnuplot $script 2>@1} message]} {
-        error "gnuplot: $message"
-    }
-    return $path
+    redraw $path [list "set logscale x" "set xrange \[$low:$high\]" "set xtics ([join $tics {, }])"]
 }
 
 proc datasheet::response_plot {runs drawn} {
@@ -317,9 +320,10 @@ proc datasheet::offset_plot {runs drawn} {
     set series [list \
         [list $seeds $values "difference offset" points] \
         [list [list $first $last] [list $offset_limit_mv $offset_limit_mv] "limit" lines]]
-    plot::png [file join $drawn offset_seeds.png] $series \
+    set path [plot::png [file join $drawn offset_seeds.png] $series \
         [format "Slot difference offset, model at tt over %d seeds" [llength $pairs]] \
-        "Seed" "Largest less least DC (mV)"
+        "Seed" "Largest less least DC (mV)"]
+    redraw $path [list "set yrange \[0:[expr {1.25*$offset_limit_mv}]\]"]
 }
 
 # ----------------------------------------------------------------------------
