@@ -331,7 +331,45 @@ The runs named in the table are given in the following table.
      - ``signoff sim signoff/hunvox.toml NAME --corner tt``
        (``--samples 16`` for psrr)
 
-5.2 Open rows
+5.2 Curves
+----------
+
+The model's bandpass gain of each slot at tt is shown below. Each point is
+the settled amplitude of ota d's output on a 50 mV sine input, from the
+model with the parameters of the offset bench's first seed, because .ac says
+nothing true about a clocked filter. Slots 1 and 3 both carry channel 12 and
+lie on one curve.
+
+.. image:: img/slot_response.png
+   :alt: Bandpass gain of the four slots against input frequency
+
+Channel 12's ring-down on the transistors of biquad 1 at tt is shown below,
+with the slot's samples from which the resonance row is fitted.
+
+.. image:: img/ringdown.png
+   :alt: Channel 12 ring-down on transistors
+
+The rectifier's transfer at tt (bench rectifier, sign stage and StrongARM on
+bench phases) and one seed's threshold search (bench threshold) are shown
+below.
+
+.. image:: img/rectifier_transfer.png
+   :alt: Rectified output against the held input
+
+.. image:: img/threshold_search.png
+   :alt: Threshold bisection of one seed
+
+The difference offset of each of the 16 mismatch seeds at tt, from the model
+with error charges measured on the extracted biquad 1, is shown below against
+its 6 mV limit.
+
+.. image:: img/offset_seeds.png
+   :alt: Difference offset of each seed
+
+The curves are drawn by ``make plots`` from runs at tt, and the PNGs are
+generated files.
+
+5.3 Open rows
 -------------
 
 A row that is not met, not measured or not built stands in signoff/pending
