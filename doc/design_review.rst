@@ -139,8 +139,10 @@ uncovered, with its reason.
      - slot_seq in Icarus through d_cosim from its synthesised netlist on the
        kit's cell models (make cosim). scripts/runcheck.tcl in every
        whole-circuit post, tested on a record whose bus changes mid-period
-       (scripts/tests/test_runcheck.tcl). Settle at ss_cold did not finish,
-       so the ss_cold case is uncovered
+       (scripts/tests/test_runcheck.tcl). The latch changes that failed the
+       check were the solver's, and the whole-circuit decks run at trtol 1,
+       which holds the latch. bench rectifier checks the latch through every
+       phase edge at each corner
    * - W2
      - 45 to 53 CPU s per whole-circuit period and 33 s per biquad 1
        period on an idle core, ten times the estimate
@@ -177,8 +179,9 @@ uncovered, with its reason.
      - Each seed runs with and without the step, and the figure comes from
        their difference sample by sample
      - psrr runs each seed with and without the step in one process
-       (scripts/psrr.tcl, scripts/tests/test_psrr.tcl). 70.6 dB worst of 13
-       seeds at tt on the schematic in CI, where 3 seeds stopped at 0.32 us
+       (scripts/psrr.tcl, scripts/tests/test_psrr.tcl). Every seed runs to
+       its end since the CMFB control nodes start at their settled level.
+       49.92 dB worst of 16 seeds at tt on the extracted biquad 1
    * - W6
      - A node that never moves settled in 0 us, so the collapsed ss_cold
        run gave ota d 0.023 us
@@ -205,8 +208,8 @@ uncovered, with its reason.
      - Tests cannot fail
      - Known-answer, factor-of-2, swapped-edge and missing-input tests for
        every procedure
-     - Tests for every measurement procedure in scripts/tests (192 tests in
-       scripts/tests/all.tcl)
+     - Tests for every measurement procedure in scripts/tests (306 tests in
+       scripts/tests/all.tcl, with the flow script's)
    * - W9
      - The tone figure took the other slots' mean signed sample, so offsets
        set it
@@ -228,7 +231,9 @@ uncovered, with its reason.
      - Costs offset margin
      - None yet. U2 stays swing-scaled, and B2, D2 and U2 grow together if
        the offset row nears its budget
-     - The offset row (model, not built yet): uncovered
+     - The offset row (model, error charges from the extracted biquad 1):
+       0.96 mV worst of 16 seeds at tt against the 6 mV limit, with channel
+       1's own error charge
    * - W12
      - ``make run`` took 12 min 18 s and its PNG had no axes or units
      - Costs the user
