@@ -49,6 +49,8 @@ Every stop has the same form: the last accepted point is sane, the next step lan
 
 The tone bench at tt with the present settings (bridge delays of 50 ps) ran all 21 periods without a stop, at 128 CPU s a period (149,307 iterations, 2,679 s), but its run check failed: the rectifier latch changed with strobe low at 144.02 us, at a mid-period edge. The rectifier's own note shows such changes to be the solver's, so the whole-circuit decks now run with trtol 1, which held the latch in every run above at 1.42 times the CPU.
 
+With trtol 1 the whole-circuit benches of the schematic ran to their end at tt with their run checks passed: power over 8 periods at 215 CPU s a period (118.26 uW), and tone over 21 periods at 253 CPU s a period (10,536 Newton iterations a period, 44.355 dB), each with eight to ten other runs sharing the cores (`signoff sim signoff/hunvox.toml power --corner tt`, and tone likewise).
+
 ## 5. Still open
 
 A whole period costs about eleven times the budget with the cores shared, and about sixteen times with trtol 1. No looser setting runs every bench to its end with the latch held. The next steps are a clk_gen whose taps cross their inverters faster (fewer points an edge) and a deck that finds where the failed solution first goes wrong.
