@@ -31,44 +31,48 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 ## 2. Results
 
-Biquad 1's core is drawn and passes DRC (every required rule) and LVS in signoff/biquad1.toml. The whole-circuit benches still simulate biquad 1's schematic, because no operating point of the whole circuit was found with the extraction in it (doc/notes/whole_circuit_convergence.md). Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`.
+Biquad 1's core is drawn, passes DRC (every required rule) and LVS in signoff/biquad1.toml, and its extraction is the biquad 1 of every bench in signoff/hunvox.toml, the whole circuit included. Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`, and datasheet figures are in doc/datasheet.rst.
 
-In the following table "CI" is `bash .ci/run` in a clean clone of commit d4d4c17 with an empty HOME (figures from build/signoff/NAME/report.json), and "sim" is `signoff sim CONFIG BENCH --corner CORNER` on the merged design. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives).
+In the following table "CI" is `bash .ci/run` in a clean clone of commit 3ef6176 with an empty HOME (figures from the run folders of build/signoff/hunvox), and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER` on the merged design. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | >= 20 dB | not measured: the transient stopped at 311.93 us, in period 13 of 21 (timestep too small) | | | schematic, whole circuit | CI |
-| function | <= 5 % | not run in CI | | | schematic, whole circuit | burst stands in bench/long.toml (41 periods, over an hour a corner) |
-| power | <= 250 uW | not measured: the run check failed (rectifier latch changed with strobe low at 156.19 us) | | | schematic, whole circuit | CI |
-| settling | <= 6 us | not measured: the preset check failed (presets scaled twice, fixed since), and with the fix no operating point was found at tt | not measured: time-out | not measured: preset check | schematic, whole circuit | CI, sim settle tt after the fix |
-| memory | <= -40 dB | not measured: no value (preset check, then no operating point at the other levels) | not measured: time-out | not measured: no value | schematic, whole circuit | CI |
-| resonance | <= 2 % | 0.082 % | 0.077 % | 0.114 % | schematic, block deck | CI |
-| resonance (biquad1.toml) | <= 2 % | 0.087 % | 0.081 % | 0.119 % | extracted biquad 1, block deck | signoff run signoff/biquad1.toml on the layout branch; signoff counts it as schematic because bias_gen and biquad 2's J switches in the deck are not drawn |
-| psrr | >= 36 dB | 70.6 dB worst of 13 seeds; seeds 4, 6 and 13 stopped at 0.32 us (timestep too small) | | | schematic, block deck | CI |
-| psrr, extracted | >= 36 dB | 50.3 dB worst of 2 seeds | | | extracted biquad 1, block deck | sim psrr --samples 2 with the extraction's layout key |
-| threshold | <= 12 mV | 2.625 mV worst of 16 seeds | | | schematic | CI |
-| stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI |
-| stability_cm | >= 45 deg | 97.4 deg | 95.5 deg | 96.9 deg | schematic | CI |
-| startup, 1 us ramp | <= 100 us | 21.5 us | 30.5 us | 14.1 us | schematic | CI |
-| startup, 1 ms ramp | <= 100 us | 0 us | 0.28 us | 0 us | schematic | CI |
-| logic_bench | 0 | 0 failures | | | RTL | CI |
-| logic_reset | 0 | 0 unknown outputs | | | RTL | CI |
-| offset, range, range_stretch, agreement | model rows | not built | | | model | |
-| flow_drc, flow_setup, flow_hold | flow rows | not built | | | | |
+| offset | <= 6 mV | 0.962 mV | | | model, error charges from the extracted biquad 1 | CI |
+| resonance | <= 2 % | 0.085 % | 0.079 % | 0.116 % | extracted biquad 1, block deck | CI |
+| psrr | >= 36 dB | 49.92 dB | | | extracted biquad 1, block deck | CI |
+| memory | <= -40 dB | MEMORY_TT | MEMORY_SS | MEMORY_FF | extracted biquad 1, whole circuit | CI |
+| threshold | <= 12 mV | 2.625 mV | | | schematic | CI |
+| range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
+| range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
+| power | <= 250 uW | POWER_TT | | | extracted biquad 1, whole circuit | CI |
+| settling | <= 6 us | SETTLE_TT | SETTLE_SS | SETTLE_FF | extracted biquad 1, whole circuit | CI |
+| function_typical | >= 20 dB | TONE_TT | | | extracted biquad 1, whole circuit | CI |
+| function | <= 5 % | not run in CI | | | whole circuit | burst stands in bench/long.toml |
+| agreement | <= 2 % | AGREE_TT | AGREE_SS | AGREE_FF | model against the block deck | CI |
+| stability_diff | >= 60 deg | STAB_D | | | schematic | CI |
+| stability_cm | >= 45 deg | STAB_C | | | schematic | CI |
+| startup, 1 us ramp | <= 100 us | START_1 | | | schematic | CI |
+| startup, 1 ms ramp | <= 100 us | START_2 | | | schematic | CI |
+| logic_bench | 0 | LOGIC | | | RTL around the model | CI |
+| logic_reset | 0 | RESET | | | RTL | CI |
+| flow_drc | 0 | FLOW_V | | | routed slot_seq | CI |
+| flow_setup | >= 0 ns | FLOW_S | | | routed slot_seq, slow and fast, 5% derate | CI |
+| flow_hold | >= 0 ns | FLOW_H | | | routed slot_seq, slow and fast, 5% derate | CI |
 
-The whole-circuit benches co-simulate the sequencer in Icarus from its synthesised netlist, and each post fails its run when the slot bus, clear or the rectifier latch changes without its clock, or when a preset B or D is more than 1% of full scale off after the first period (doc/notes/sequencer_cosimulation.md). Each prints every OTA's largest excursion beside its figure.
+The whole-circuit benches co-simulate the sequencer in Icarus from its synthesised netlist, and each post fails its run when the slot bus, clear or the rectifier latch changes without its clock, or when a preset B or D is more than 1% of full scale off after the first period (doc/notes/sequencer_cosimulation.md). Each prints every OTA's largest excursion beside its figure. The DRC count of the routed sequencer leaves out the kit's global density rules, which bound a whole die (doc/notes/flow_density.md).
 
 ### 2.1 CPU time
 
 The CPU cost per master period at tt is given in the following table, from ngspice's own counts. No idle core was available, so every figure was taken with other runs sharing the eight cores and is higher than an idle core gives.
 
-| Deck | Budget (CPU s) | CPU s | Newton iterations | Accepted / rejected points | Run |
-|---|---|---|---|---|---|
-| biquad 1 block deck (bench/block.inc), schematic | 3 | 3.1 to 5.2 | 729 | 247.6 / 0.6 | `make cpu` and ringdown sims, 4 to 6 other runs |
-| biquad 1 block deck, extraction | 3 | about 9 | | | ringdown on signoff/biquad1.toml |
-| whole circuit (bench/frontend.inc), KLU | 10 | 107 | 6,574 | 1,346 / 506 | `signoff sim bench/long.toml cpu_whole --corner tt`, 3 to 6 other runs, before the solver moved to Sparse |
+| Deck | Budget (CPU s) | CPU s | Newton iterations | Run |
+|---|---|---|---|---|
+| biquad 1 block deck (bench/block.inc), schematic | 3 | 3.8 to 6.2 | 659 to 664 | sim psrr, 16 seeds |
+| biquad 1 block deck, extraction | 3 | 6.8 to 11.1 | 1,020 to 1,142 | sim psrr on the extraction, 16 seeds |
+| whole circuit (bench/frontend.inc), schematic, trtol 7 | 10 | 115 | 6,696 | `signoff sim bench/long.toml cpu_whole --corner tt`, 5 to 7 other runs |
+| whole circuit, schematic, trtol 1 | 10 | 215 to 253 | 10,536 | sim power and tone at tt, 8 to 10 other runs |
 
-The whole circuit misses its budget about tenfold, so the function row's burst (41 periods a corner) runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. The CI run of d4d4c17 took 84 min (5,021 s) of wall time, with two crossing-corner runs sharing the machine, against the specification's aim of 30 minutes. Its sign-off ended SIGNOFF OPEN for signoff/biquad1.toml and SIGNOFF FAIL for signoff/hunvox.toml, on psrr, power and function_typical, which signoff/pending now lists.
+The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). The function row's burst (41 periods a corner) therefore runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. CI_WALL
 
 ### 2.2 Layout
 
