@@ -40,24 +40,24 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit 3ef6176
 | offset | <= 6 mV | 0.962 mV | | | model, error charges from the extracted biquad 1 | CI |
 | resonance | <= 2 % | 0.085 % | 0.079 % | 0.116 % | extracted biquad 1, block deck | CI |
 | psrr | >= 36 dB | 49.92 dB | | | extracted biquad 1, block deck | CI |
-| memory | <= -40 dB | MEMORY_TT | MEMORY_SS | MEMORY_FF | extracted biquad 1, whole circuit | CI |
+| memory | <= -40 dB | -102.4 dB; the overload run at twice full scale passed its checks | no figure: time-out at 75 min (now 150) | -107.4 dB | extracted biquad 1, whole circuit | CI |
 | threshold | <= 12 mV | 2.625 mV | | | schematic | CI |
 | range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
-| power | <= 250 uW | POWER_TT | | | extracted biquad 1, whole circuit | CI |
-| settling | <= 6 us | SETTLE_TT | SETTLE_SS | SETTLE_FF | extracted biquad 1, whole circuit | CI |
-| function_typical | >= 20 dB | TONE_TT | | | extracted biquad 1, whole circuit | CI |
+| power | <= 250 uW | 118.67 uW | | | extracted biquad 1, whole circuit | CI |
+| settling | <= 6 us | not met: ota b, ota c and F1 end 1.1% off equation 1a (limit 1%) | no figure: time-out at 45 min (now 90) | no figure: time-out at 45 min (now 90) | extracted biquad 1, whole circuit | CI |
+| function_typical | >= 20 dB | running when this table was written; 44.355 dB on the schematic with trtol 1 (sim) | | | extracted biquad 1, whole circuit | CI, sim |
 | function | <= 5 % | not run in CI | | | whole circuit | burst stands in bench/long.toml |
-| agreement | <= 2 % | AGREE_TT | AGREE_SS | AGREE_FF | model against the block deck | CI |
-| stability_diff | >= 60 deg | STAB_D | | | schematic | CI |
-| stability_cm | >= 45 deg | STAB_C | | | schematic | CI |
-| startup, 1 us ramp | <= 100 us | START_1 | | | schematic | CI |
-| startup, 1 ms ramp | <= 100 us | START_2 | | | schematic | CI |
-| logic_bench | 0 | LOGIC | | | RTL around the model | CI |
-| logic_reset | 0 | RESET | | | RTL | CI |
-| flow_drc | 0 | FLOW_V | | | routed slot_seq | CI |
-| flow_setup | >= 0 ns | FLOW_S | | | routed slot_seq, slow and fast, 5% derate | CI |
-| flow_hold | >= 0 ns | FLOW_H | | | routed slot_seq, slow and fast, 5% derate | CI |
+| agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | model against the block deck | CI |
+| stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI of d4d4c17, with the same OTA and bias_gen |
+| stability_cm | >= 45 deg | 97.4 deg | 95.5 deg | 96.9 deg | schematic | CI of d4d4c17, with the same OTA and bias_gen |
+| startup, 1 us ramp | <= 100 us | 21.5 us | 30.5 us | 14.1 us | schematic | CI of d4d4c17, with the same OTA and bias_gen |
+| startup, 1 ms ramp | <= 100 us | 0 us | 0.28 us | 0 us | schematic | CI of d4d4c17, with the same OTA and bias_gen |
+| logic_bench | 0 | 0 failures in 475 checks and 294 tagged samples | | | RTL around the model | sim |
+| logic_reset | 0 | 0 unknown outputs | | | RTL | sim |
+| flow_drc | 0 | 0 | | | routed slot_seq | sim |
+| flow_setup | >= 0 ns | 5.752 ns | | | routed slot_seq, slow and fast, 5% derate | sim |
+| flow_hold | >= 0 ns | 0.125 ns | | | routed slot_seq, slow and fast, 5% derate | sim |
 
 The whole-circuit benches co-simulate the sequencer in Icarus from its synthesised netlist, and each post fails its run when the slot bus, clear or the rectifier latch changes without its clock, or when a preset B or D is more than 1% of full scale off after the first period (doc/notes/sequencer_cosimulation.md). Each prints every OTA's largest excursion beside its figure. The DRC count of the routed sequencer leaves out the kit's global density rules, which bound a whole die (doc/notes/flow_density.md).
 
@@ -72,7 +72,7 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | whole circuit (bench/frontend.inc), schematic, trtol 7 | 10 | 115 | 6,696 | `signoff sim bench/long.toml cpu_whole --corner tt`, 5 to 7 other runs |
 | whole circuit, schematic, trtol 1 | 10 | 215 to 253 | 10,536 | sim power and tone at tt, 8 to 10 other runs |
 
-The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). The function row's burst (41 periods a corner) therefore runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. CI_WALL
+The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). The function row's burst (41 periods a corner) therefore runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. The CI run of commit 3ef6176 started at 08:30 UTC. Its signoff/biquad1.toml ended SIGNOFF OPEN (DRC with only the recommended MIM density rule open, LVS, extraction, the planted layout fault caught). Its signoff/hunvox.toml had not ended when this table was written, 97 minutes in, with the 21-period tone bench still running, so its wall time is far beyond the specification's aim of 30 minutes. In that run memory at tt and ss_cold and settle at ss_cold and ff_hot ran into the time-outs of that commit, which are longer now.
 
 ### 2.2 Layout
 
@@ -91,7 +91,7 @@ make run
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. It also needs ngspice, xschem, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with its flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3, gnuplot (Debian's gnuplot-nox) and Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that it uses and runs `make test`, which runs the Tcl tests and then `signoff run` on both configurations, signoff/hunvox.toml (the whole front end, kind models) and signoff/biquad1.toml (the drawn biquad 1, kind analog).
+The project needs `signoff`, the sign-off command installed on the machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. It also needs ngspice, xschem, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with its flow scripts under `$0.125 ns (sim)OME` (default `/opt/orfs/flow`), Python 3, gnuplot (Debian's gnuplot-nox) and Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that it uses and runs `make test`, which runs the Tcl tests and then `signoff run` on both configurations, signoff/hunvox.toml (the whole front end, kind models) and signoff/biquad1.toml (the drawn biquad 1, kind analog).
 
 The following targets run what CI leaves out, and their results are recorded in doc/.
 
