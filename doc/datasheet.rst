@@ -165,149 +165,142 @@ mismatch seeds. The runs are listed in section 5.1.
      - Run
    * - Difference offset
      - 6 mV
-     - not built
-     -
-     -
+     - 0.962 mV
+     - 
+     - 
      - model
-     -
-   * - Resonance, channel 12
-     - 2 %
-     - 0.082 %
-     - 0.077 %
-     - 0.114 %
-     - schematic
      - CI
    * - Resonance, channel 12
      - 2 %
-     - 0.087 %
-     - 0.081 %
-     - 0.119 %
+     - 0.085 %
+     - 0.079 %
+     - 0.116 %
      - extracted
-     - biquad1
+     - CI
    * - Supply rejection
      - 36 dB
-     - 70.68 dB
-     -
-     -
-     - schematic
-     - sim psrr
+     - 49.92 dB
+     - 
+     - 
+     - extracted
+     - CI
    * - Inter-slot memory
      - -40 dB
-     - not measured
-     -
-     -
-     - schematic
-     -
+     - -102.4 dB
+     - no figure (time-out)
+     - -107.4 dB
+     - extracted
+     - CI
    * - Rectifier threshold
      - 12 mV
      - 2.625 mV
-     -
-     -
+     - 
+     - 
      - schematic
      - CI
-   * - Dynamic range
+   * - Dynamic range (estimate)
      - 60 dB
-     - not built
-     -
-     -
+     - 68.79 dB
+     - 68.76 dB
+     - 68.03 dB
      - model
-     -
+     - CI
    * - Power
      - 250 uW
-     - 118.27 uW
-     -
-     -
-     - schematic
-     - sim power
+     - 118.67 uW
+     - 
+     - 
+     - extracted
+     - CI
    * - Switch settling
      - 6 us
-     - not measured
-     -
-     -
-     - schematic
-     -
+     - not met (1.1 % off equation 1a)
+     - no figure (time-out)
+     - no figure (time-out)
+     - extracted
+     - CI
    * - Function, typical
      - 20 dB
-     - not measured
-     -
-     -
+     - 44.355 dB
+     - 
+     - 
      - schematic
-     -
+     - sim tone
    * - Function
      - 5 %
      - not run
-     -
-     -
-     - schematic
-     -
+     - 
+     - 
+     - 
+     - 
    * - Model agreement
      - 2 %
-     - not built
-     -
-     -
+     - 0.127 %
+     - 0.097 %
+     - 0.545 %
      - model
-     -
+     - CI
    * - Phase margin, differential
      - 60 deg
      - 87.5 deg
      - 88.3 deg
      - 87.2 deg
      - schematic
-     - CI
+     - CI of d4d4c17
    * - Phase margin, common mode
      - 45 deg
      - 97.4 deg
      - 95.5 deg
      - 96.9 deg
      - schematic
-     - CI
+     - CI of d4d4c17
    * - Start-up, 1 us ramp
      - 100 us
      - 21.5 us
      - 30.5 us
      - 14.1 us
      - schematic
-     - CI
+     - CI of d4d4c17
    * - Start-up, 1 ms ramp
      - 100 us
      - 0 us
      - 0.28 us
      - 0 us
      - schematic
-     - CI
+     - CI of d4d4c17
    * - Sequencer bench failures
      - 0
      - 0
-     -
-     -
-     - RTL
-     - CI
+     - 
+     - 
+     - RTL and model
+     - sim logic
    * - Unknown outputs after reset
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - RTL
-     - CI
+     - sim logic_reset
    * - Routed sequencer violations
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - routed
      - sim flow
    * - Setup slack, slow and fast
      - 0 ns
      - 5.752 ns
-     -
-     -
+     - 
+     - 
      - routed
      - sim flow
    * - Hold slack, slow and fast
      - 0 ns
      - 0.125 ns
-     -
-     -
+     - 
+     - 
      - routed
      - sim flow
 
@@ -323,13 +316,14 @@ The runs named in the table are given in the following table.
    * - Run
      - Command
    * - CI
-     - ``bash .ci/run`` in a clean clone, figures from
-       build/signoff/hunvox/report.json
+     - ``bash .ci/run`` in a clean clone of commit 3ef6176, figures from
+       the run folders of build/signoff/hunvox
+   * - CI of d4d4c17
+     - the same on an earlier commit with the same OTA and bias_gen
    * - biquad1
      - ``signoff run signoff/biquad1.toml``, on biquad 1's extraction
    * - sim NAME
      - ``signoff sim signoff/hunvox.toml NAME --corner tt``
-       (``--samples 16`` for psrr)
 
 5.2 Curves
 ----------
@@ -373,8 +367,9 @@ generated files.
 -------------
 
 A row that is not met, not measured or not built stands in signoff/pending
-with its best figure and its reason. The whole-circuit rows (function,
-memory, settling) are limited by the transient solver. A whole-circuit master
+with its best figure and its reason. Switch settling misses because ota c
+ends 1.1% off equation 1a against the 1% that its measure holds, the OTA's
+finite gain, and the function row's 41-period burst is too long for CI. A whole-circuit master
 period costs about 115 CPU s at tt with the cores shared, against a budget of
 10 s, and runs with the default time-step control stopped at clock edges or
 let the rectifier latch change state within one step. The attempts are
