@@ -151,9 +151,9 @@ uncovered, with its reason.
        slot_drv stages, co-simulated sequencer, solver settings kept only
        where outputs move by less than 0.1 mV
      - Block deck 729 Newton iterations and 3.1 to 5.2 CPU s per period with
-       the cores shared (``make cpu``). Whole circuit 107 CPU s per period
-       with the cores shared, ten times its budget: uncovered, listed in
-       signoff/pending
+       the cores shared (``make cpu``). Whole circuit 115 CPU s per period
+       at trtol 7 and 215 to 253 s at trtol 1 with the cores shared, far
+       over its budget: uncovered, listed in signoff/pending
    * - W3
      - ringdown, burst and psrr ran only by ``make long``, so sign-off had
        no figure for resonance, function or psrr
@@ -224,7 +224,10 @@ uncovered, with its reason.
      - topology, memory and settle run to their end at every corner asked
      - topology runs to its end at every corner (``make topology``) and
        fails on channel 1 (1.24 to 1.33 mV against 1 mV). memory and settle
-       do not yet run to their end at every corner: uncovered
+       find their operating points at tt with 500 iterations a gmin step and
+       ran to their end at tt and ff_hot in the CI run of 3ef6176 where its
+       time-outs allowed. Runs at every corner with the longer time-outs:
+       uncovered
    * - W11
      - Channel 1's U2 (2.05 pF) moves its DC output 4.8 times as far as
        channel 12's for the same error charge
