@@ -224,9 +224,10 @@ uncovered, with its reason.
      - topology, memory and settle run to their end at every corner asked
      - topology runs to its end at every corner (``make topology``) and
        fails on channel 1 (1.24 to 1.33 mV against 1 mV). memory and settle
-       find their operating points at tt with 500 iterations a gmin step and
-       ran to their end at tt and ff_hot in the CI run of 3ef6176 where its
-       time-outs allowed. Runs at every corner with the longer time-outs:
+       find their operating points with 500 iterations a gmin step. In the
+       CI run of 3ef6176 settle ran to its end at tt, and memory gave its
+       figure at tt and ff_hot before that commit's time-outs stopped its
+       further levels. Runs at every corner with the longer time-outs:
        uncovered
    * - W11
      - Channel 1's U2 (2.05 pF) moves its DC output 4.8 times as far as
