@@ -40,7 +40,7 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit 3ef6176
 | offset | <= 6 mV | 0.962 mV | | | model, error charges from the extracted biquad 1 | CI |
 | resonance | <= 2 % | 0.085 % | 0.079 % | 0.116 % | extracted biquad 1, block deck | CI |
 | psrr | >= 36 dB | 49.92 dB | | | extracted biquad 1, block deck | CI |
-| memory | <= -40 dB | -102.4 dB; the overload run at twice full scale passed its checks | no figure: time-out at 75 min (now 150) | -107.4 dB | extracted biquad 1, whole circuit | CI |
+| memory | <= -40 dB | -102.4 dB; the overload run at twice full scale passed its checks | no figure: time-out at 75 min (now 300) | -107.4 dB | extracted biquad 1, whole circuit | CI |
 | threshold | <= 12 mV | 2.625 mV | | | schematic | CI |
 | range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
