@@ -414,9 +414,14 @@ machine's eight cores.
      - ``signoff sim bench/long.toml cpu_whole``
    * - Whole circuit, trtol 1
      - 10
-     - about 165
-     - about 10,600
+     - 192
+     - 10,644
      - copy of the cpu_whole deck, 97 us
+   * - Whole circuit, extraction, trtol 1
+     - 10
+     - 235
+     - 10,459
+     - CI power
 
 7. Changes from the 1993 design
 ===============================

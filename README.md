@@ -49,10 +49,10 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit 3ef6176
 | function_typical | >= 20 dB | running when this table was written; 44.355 dB on the schematic with trtol 1 (sim) | | | extracted biquad 1, whole circuit | CI, sim |
 | function | <= 5 % | not run in CI | | | whole circuit | burst stands in bench/long.toml |
 | agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | model against the block deck | CI |
-| stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI of d4d4c17, with the same OTA and bias_gen |
-| stability_cm | >= 45 deg | 97.4 deg | 95.5 deg | 96.9 deg | schematic | CI of d4d4c17, with the same OTA and bias_gen |
-| startup, 1 us ramp | <= 100 us | 21.5 us | 30.5 us | 14.1 us | schematic | CI of d4d4c17, with the same OTA and bias_gen |
-| startup, 1 ms ramp | <= 100 us | 0 us | 0.28 us | 0 us | schematic | CI of d4d4c17, with the same OTA and bias_gen |
+| stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI |
+| stability_cm | >= 45 deg | 97.4 deg | 95.5 deg | 96.9 deg | schematic | CI |
+| startup, 1 us ramp | <= 100 us | 21.5 us | 30.5 us | 14.1 us | schematic | CI |
+| startup, 1 ms ramp | <= 100 us | 0 us | 0.28 us | 0 us | schematic | CI |
 | logic_bench | 0 | 0 failures in 475 checks and 294 tagged samples | | | RTL around the model | sim |
 | logic_reset | 0 | 0 unknown outputs | | | RTL | sim |
 | flow_drc | 0 | 0 | | | routed slot_seq | sim |
@@ -71,6 +71,7 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | biquad 1 block deck, extraction | 3 | 6.8 to 11.1 | 1,020 to 1,142 | sim psrr on the extraction, 16 seeds |
 | whole circuit (bench/frontend.inc), schematic, trtol 7 | 10 | 115 | 6,696 | `signoff sim bench/long.toml cpu_whole --corner tt`, 5 to 7 other runs |
 | whole circuit, schematic, trtol 1 | 10 | 215 to 253 | 10,536 | sim power and tone at tt, 8 to 10 other runs |
+| whole circuit, extraction, trtol 1 | 10 | 235 | 10,459 | power in the CI run of 3ef6176 |
 
 The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). The function row's burst (41 periods a corner) therefore runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. The CI run of commit 3ef6176 started at 08:30 UTC. Its signoff/biquad1.toml ended SIGNOFF OPEN (DRC with only the recommended MIM density rule open, LVS, extraction, the planted layout fault caught). Its signoff/hunvox.toml had not ended when this table was written, 97 minutes in, with the 21-period tone bench still running, so its wall time is far beyond the specification's aim of 30 minutes. In that run memory at tt and ss_cold and settle at ss_cold and ff_hot ran into the time-outs of that commit, which are longer now.
 
