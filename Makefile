@@ -135,12 +135,13 @@ include rtl/logic.mk
 
 # the whole front end at tt on a settled 1365 Hz tone
 run: all
-	signoff sim signoff/hunvox.toml tone --corner tt --out build/run
+	signoff sim bench/long.toml tone --corner tt --out build/run
 	tclsh scripts/post.tcl report build/run/spec/tone/tt/tone.txt build/run/tone.png
 
-# the function row's burst, too long for CI
+# whole-circuit rows too long for CI, one bench at a time
 long: all
-	signoff sim bench/long.toml burst --corner tt,ss_cold,ff_hot --out build/long
+	signoff sim bench/long.toml tone --corner tt --out build/long/tone
+	signoff sim bench/long.toml memory settle burst --corner tt,ss_cold,ff_hot --out build/long/corners
 
 # equation 1a on transistors: zero at DC, ratio-free offset gain (R1)
 topology: all

@@ -92,13 +92,13 @@ make run
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. It also needs ngspice, xschem, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with its flow scripts under `$0.125 ns (sim)OME` (default `/opt/orfs/flow`), Python 3, gnuplot (Debian's gnuplot-nox) and Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that it uses and runs `make test`, which runs the Tcl tests and then `signoff run` on both configurations, signoff/hunvox.toml (the whole front end, kind models) and signoff/biquad1.toml (the drawn biquad 1, kind analog).
+The project needs `signoff`, the sign-off command installed on the machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. It also needs ngspice, xschem, Yosys, Icarus Verilog, KLayout, Magic, Netgen, OpenROAD with its flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3, gnuplot (Debian's gnuplot-nox) and Tcl 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that it uses and runs `make test`, which runs the Tcl tests and then `signoff run` on both configurations, signoff/hunvox.toml (the whole front end, kind models) and signoff/biquad1.toml (the drawn biquad 1, kind analog).
 
 The following targets run what CI leaves out, and their results are recorded in doc/.
 
 | Target | What it runs |
 |---|---|
-| make long | the function row's burst at tt, ss_cold and ff_hot (bench/long.toml) |
+| make long | the whole-circuit rows too long for CI (bench/long.toml): tone at tt, and memory, settle and burst at tt, ss_cold and ff_hot |
 | make topology | the check of equation 1a on transistors (R1) at tt |
 | make cpu | CPU seconds, Newton iterations and time points per master period of the block and whole-circuit decks at tt |
 | make crossings | the block benches at the crossing corners, written to doc/crossings.md |
