@@ -53,4 +53,17 @@ With trtol 1 the whole-circuit benches of the schematic ran to their end at tt w
 
 ## 5. Still open
 
-A whole period costs about eleven times the budget with the cores shared, and about sixteen times with trtol 1. No looser setting runs every bench to its end with the latch held. The next steps are a clk_gen whose taps cross their inverters faster (fewer points an edge) and a deck that finds where the failed solution first goes wrong.
+A whole period costs about eleven times the budget with the cores shared, and about sixteen times with trtol 1. No looser setting runs every bench to its end with the latch held. Faster clk_gen taps do not save time points (section 6), and even a clk_gen made of sources leaves a period at thirteen times the budget. A deck that finds where the failed solution first goes wrong is still to be made.
+
+## 6. Bound of the clock generator
+
+What any clk_gen could save was bounded with an analysis copy of the assembled cpu_whole deck in which clk_gen was replaced by timed sources through its drivers' output resistance (92 ohm for the inv_16 phases, 183 ohm for rs and rsb, 366 ohm for the others), with steps of 27 ns and edges of 1.5 ns (phases, rs) or 0.83 ns at tt. Every run covered four periods at tt with trtol 1 and Sparse on the extraction of biquad 1, one thread each, with load averages of 12 to 16 on the eight cores. The counts per period are listed in the following table.
+
+| Deck | Transient CPU s | Newton iterations | Accepted / rejected points |
+|---|---|---|---|
+| cpu_whole as drawn (`signoff sim bench/long.toml cpu_whole --corner tt -j 1`, then `tclsh scripts/cpu.tcl`) | 205.8 | 10,171 | 2,378 / 929 |
+| clk_gen from sources | 129.9 | 6,186 | 1,710 / 387 |
+| tap 3 reset by d2, no 0.3/4 um PMOS on taps 4 to 9 (clk_gen note, section 4) | 225.9 | 9,990 | 2,337 / 902 |
+
+Every copy passed the deck's run check, and its rect_1 to rect_3 agreed with the deck as drawn within 8.1 uV. A clk_gen that cost nothing would therefore take 37% of the CPU and 39% of the iterations out, and a period would still cost 130 s. The cost lies in the number of transistor edges at distinct times, not in the speed of the taps, and the best change tried on the circuit saved 1.8% of the iterations. Its CPU seconds came out higher than the reference's because the shared load varied by more than that, so the iteration counts are the figure to compare. clk_gen is left as drawn.
+

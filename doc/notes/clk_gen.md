@@ -59,3 +59,35 @@ bench/clocks.sp runs clk_gen with the co-simulated slot_seq, four slot_drv with 
 | power_uw (one period, with slot_drv) | 2.12 | 1.77 | 4.93 |
 
 Every step is 20 ns or more and at least three times seq_delay_ns at every corner. The previous line of nine rippling taps on 10 um capacitors gave 32 to 42 ns steps.
+
+## 4. Solver cost
+
+clk_gen sets most of the time points of a whole-circuit period. The cpu_whole deck as drawn took 1.58 times the CPU and 1.64 times the Newton iterations of a copy in which clk_gen was replaced by timed sources through the drivers' output resistance (steps of 27 ns and the edges of section 3). The figures are in the note on the CPU time of the whole-circuit benches, section 6.
+
+To find where that cost lies, a harness held clk_gen with four slot_drv (slot 0 served throughout) and the loads of bench/clocks.sp and ran two master periods at tt with the whole-circuit solver settings (gear, reltol 1e-4, trtol 1, Sparse, 0.1 us maximum step). Parts of clk_gen were replaced by sources in turn. The counts per period are listed in the following table.
+
+| Deck | Newton iterations | Accepted points | Rejected points |
+|---|---|---|---|
+| clk_gen as drawn | 8,909 | 2,151 | 787 |
+| taps d0 to d9 from sources with 0.3 ns edges, decode and drivers as drawn | 7,440 | 1,926 | 554 |
+| every output from sources | 4,905 | 1,516 | 276 |
+| clk_gen as drawn, no slot_drv | 7,670 | 1,858 | 701 |
+| taps alone, no decode, drivers or loads | 3,674 | 936 | 313 |
+
+Of the cost of clk_gen above the sources, 37% lies in the tap crossings and 63% in the decode gates and drivers that follow them. The points of an edge fall where transistors switch, at steps of 3 to 20 ps, and a stage costs about the same number of points whatever the speed of its edge. Only fewer edges at distinct times would save. The boundary order needs nine crossings and the mid-period two, so eleven slow crossings a period is the least that any delay line can have, against twelve here.
+
+The changes in the following table were tried on the harness at tt. The first four ran with the slot drivers and loads, the others on the taps alone (3,674 iterations as drawn), each at the step of the present taps unless noted.
+
+| Change | Newton iterations per period | Finding |
+|---|---|---|
+| each ramp pushed on through its crossing by a 4 um cap_cmim from a second inv_1 on its own output (ramp capacitor 7.5 um) | 9,192 | 3% dearer, with 10% more rejected points |
+| p1b, p1eb, p2 and p2e driven from and2_2 or or2_2 beside their complements, so that both edges start together | 8,893 | no saving |
+| tap 3 reset by d2 through a 1/0.13 um PMOS, so that d3 falls with d4 to d9 at mid-period | 8,802 | one crossing less, 1.2% saved |
+| as above, with the 0.3/4 um PMOS of taps 4 to 9 left out | 8,867 | six devices less, boundary steps down to 24.5 ns at tt |
+| inv_2 in place of the inv_1 after each ramp | 3,765 | 2.5% dearer |
+| NMOS 0.15/13 um and PMOS 0.15/4 um on a 6 um capacitor | 3,565 | 3% saved on the taps, steps 27.8 and 37.0 ns |
+| NMOS 0.6/13 um on a 12 um capacitor | 3,719 | 1% dearer |
+| a 0.3/1 um inverter and an inv_1 between each ramp and its inv_1 | 5,113 | 39% dearer |
+
+The last candidate with the slot drivers, which takes out one crossing and six devices, was also run in the whole circuit (note on CPU time of the whole-circuit benches, section 6) and saved 1.8% of the iterations there. No change saves enough to be worth a new design, so sections 1 and 2 stand as drawn.
+

@@ -19,3 +19,7 @@ In bench/clocks.sp the delay from seq_clk through slot_seq and slot_drv to s_we 
 ## 3. Leaner driver tried
 
 A driver with one stage less was tried: each NAND2 of a phase with a complement (sg13g2_nand2_2) drove the complement output and an sg13g2_inv_4 for the true output, with no sg13g2_buf_4. In the clocks bench it held every boundary step at 26 ns or more at tt and 32 ns at ss_cold, with seq_clk to s_we at 2.45 ns (tt) and 4.32 ns (ss_cold), inside a third of the step. In the whole circuit, however, gmin and source stepping both failed and the transient operating point ended in a singular matrix at bias_gen's vtop and NaN at every node, at tt. The same deck with this driver and the older clk_gen failed alike, and with the present driver and the new clk_gen it converged by dynamic gmin stepping (runs of the tone preset with the transient cut to 0.3 us). The cause inside the operating point was not found, so the driver keeps its sg13g2_buf_4 complements.
+
+## 4. Solver cost
+
+In the clk_gen harness (clk_gen note, section 4) the four slot_drv add 1,239 Newton iterations a period to clk_gen as drawn, 14% of the total, because their edges follow the phase edges within a nanosecond and share most of their time points. Behind phases from sources they add 2,608 of the 4,905 iterations. The four drivers hold 248 of the whole circuit's 1,261 transistors. The leaner driver of section 3 has 12 devices less a slot (48 in all, under 4% of the device evaluations) and was not run again, so the driver is unchanged.
