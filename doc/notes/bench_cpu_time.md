@@ -64,6 +64,7 @@ What any clk_gen could save was bounded with an analysis copy of the assembled c
 | cpu_whole as drawn (`signoff sim bench/long.toml cpu_whole --corner tt -j 1`, then `tclsh scripts/cpu.tcl`) | 205.8 | 10,171 | 2,378 / 929 |
 | clk_gen from sources | 129.9 | 6,186 | 1,710 / 387 |
 | tap 3 reset by d2, no 0.3/4 um PMOS on taps 4 to 9 (clk_gen note, section 4) | 225.9 | 9,990 | 2,337 / 902 |
+| clk_gen from sources, slot_drv from smooth behavioural gates through 366 ohm (load averages 5 to 7) | 105.3 | 5,790 | 1,722 / 333 |
 
-Every copy passed the deck's run check, and its rect_1 to rect_3 agreed with the deck as drawn within 8.1 uV. A clk_gen that cost nothing would therefore take 37% of the CPU and 39% of the iterations out, and a period would still cost 130 s. The cost lies in the number of transistor edges at distinct times, not in the speed of the taps, and the best change tried on the circuit saved 1.8% of the iterations. Its CPU seconds came out higher than the reference's because the shared load varied by more than that, so the iteration counts are the figure to compare. clk_gen is left as drawn.
+Every copy passed the deck's run check, and its rect_1 to rect_3 agreed with the deck as drawn within 9.3 uV. A clk_gen that cost nothing would therefore take 37% of the CPU and 39% of the iterations out, and a period would still cost 130 s. With the slot drivers taken out as well, 5,790 iterations a period remain, so the analog blocks set most of the time points once the timing section is ideal. The cost lies in the number of transistor edges at distinct times, not in the speed of the taps, and the best change tried on the circuit saved 1.8% of the iterations. Its CPU seconds came out higher than the reference's because the shared load varied by more than that, so the iteration counts are the figure to compare. clk_gen is left as drawn.
 

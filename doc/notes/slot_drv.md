@@ -22,4 +22,4 @@ A driver with one stage less was tried: each NAND2 of a phase with a complement 
 
 ## 4. Solver cost
 
-In the clk_gen harness (clk_gen note, section 4) the four slot_drv add 1,239 Newton iterations a period to clk_gen as drawn, 14% of the total, because their edges follow the phase edges within a nanosecond and share most of their time points. Behind phases from sources they add 2,608 of the 4,905 iterations. The four drivers hold 248 of the whole circuit's 1,261 transistors. The leaner driver of section 3 has 12 devices less a slot (48 in all, under 4% of the device evaluations) and was not run again, so the driver is unchanged.
+In the clk_gen harness (clk_gen note, section 4) the four slot_drv add 1,239 Newton iterations a period to clk_gen as drawn, 14% of the total, because their edges follow the phase edges within a nanosecond and share most of their time points. Behind phases from sources they add 2,608 of the 4,905 iterations. In the whole circuit the bound is small. With clk_gen already replaced by sources, replacing the four slot_drv by smooth behavioural gates through 366 ohm took the Newton iterations from 6,186 to 5,790 a period, 6% (note on CPU time of the whole-circuit benches, section 6). The four drivers hold 248 of the whole circuit's 1,261 transistors, and the leaner driver of section 3 has 12 devices less a slot. Neither would pay, so the driver is unchanged.
