@@ -57,7 +57,7 @@ A whole period costs about eleven times the budget with the cores shared, and ab
 
 ## 6. Bound of the clock generator
 
-What any clk_gen could save was bounded with an analysis copy of the assembled cpu_whole deck in which clk_gen was replaced by timed sources through its drivers' output resistance (92 ohm for the inv_16 phases, 183 ohm for rs and rsb, 366 ohm for the others), with steps of 27 ns and edges of 1.5 ns (phases, rs) or 0.83 ns at tt. Every run covered four periods at tt with trtol 1 and Sparse on the extraction of biquad 1, one thread each, with load averages of 12 to 16 on the eight cores. The counts per period are listed in the following table.
+What any clk_gen could save was bounded with an analysis copy of the assembled cpu_whole deck in which clk_gen was replaced by timed sources through its drivers' output resistance (92 ohm for the inv_16 phases, 183 ohm for rs and rsb, 366 ohm for the others), with steps of 27 ns and edges of 1.5 ns (phases, rs) or 0.83 ns at tt. Every run covered four periods at tt with trtol 1 and Sparse on the extraction of biquad 1, one thread each, with load averages of 12 to 16 on the eight cores unless noted. The counts per period are listed in the following table.
 
 | Deck | Transient CPU s | Newton iterations | Accepted / rejected points |
 |---|---|---|---|
