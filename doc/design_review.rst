@@ -159,8 +159,9 @@ uncovered, with its reason.
        no figure for resonance, function or psrr
      - Misses rows
      - Every row's bench under the name in the limits, in ``signoff run``
-     - ringdown, psrr, tone, power, memory and settle run in ``signoff run``.
-       burst stays out of CI at the measured cost (bench/long.toml):
+     - ringdown, psrr and power run in ``signoff run``. tone, memory,
+       settle and burst run by ``make long`` (bench/long.toml), because at
+       the measured whole-circuit cost CI would not end in two hours:
        partly covered
    * - W4
      - settle and memory presets of 0.5 V on every state drove ota c and
