@@ -24,9 +24,10 @@ Xbota  bsp bsn bop bon bcm vbp vbpc vbnc vbn vdd vss ota_fc
 Xbcmfb bop bon bcm vcmo vbn p1 p1b p2 p2b vdd vss cmfb_sc
 
 * slot gap reset
+* The D integrator's summing nodes are left out of the reset. They end each
+* window at the OTA's own virtual ground, offset included, and a tie to vcmi
+* would take that offset times their capacitance from the next slot's D.
 Xdrso dop don rs rsb vdd vss sw_tg
-Xdrsp dsp vcmi rs vss sw_n
-Xdrsn dsn vcmi rs vss sw_n
 Xbrso bop bon rs rsb vdd vss sw_tg
 Xbrsp bsp vcmi rs vss sw_n
 Xbrsn bsn vcmi rs vss sw_n
