@@ -39,4 +39,4 @@ A DC step leaves every slot's output ringing about zero, within 0.06 mV, where t
 
 Channel 1's first biquad moves toward a new level by only AU1/(1 + F1) = 1.6% of the distance per sample, and a segment holds six samples, which turn its ring by 0.8 rad, so its level is an extrapolation. A run of the difference equations with channel 1's coefficients and the same four segments gives ota a's shift within 0.03 mV with 1 uV of random error on each sample and within 0.10 mV with 3 uV when the four segments are fitted at once, while fitting each segment on its own (the first version of the measure) erred by up to 2 mV. Solver error is not the cause either: the topology bench run with the whole-circuit decks' tolerances (reltol 1e-4, chgtol 1e-14) gave channel 1's samples within 0.4 uV and its shift within 0.001 mV of the block deck's (-1.271 mV at tt, -1.332 mV at ff_hot).
 
-The cause was the rs phase's tie of ota a's summing nodes to vcmi. Each window then began by charging their capacitance (0.50 pF on the schematic, about 2.1 pF on the extraction) from zero to the offset out of the slot's D, which adds that capacitance over U1 to the offset gain. U1 is 1.531, 9.284 and 10.764 pF for channels 1, 12 and 23. The tie was removed from the D integrator of both biquads, and the schematic bench then moves every slot by -1.001 to -1.007 mV with no failure. The runs, the fix and the extraction's figures are given in the note on channel 1 in the topology check. Note that the topology bench as run by make topology simulates the extraction of biquad 1, in which its copy of the biquad core is never used, so it applies no offset at all.
+The cause was the rs phase's tie of ota a's summing nodes to vcmi. Each window then began by charging their capacitance (0.50 pF on the schematic, about 2.1 pF on the extraction) from zero to the offset out of the slot's D, which adds that capacitance over U1 to the offset gain. U1 is 1.531, 9.284 and 10.764 pF for channels 1, 12 and 23. The ties of every summing node were removed from both biquads, and the bench then moves every slot by -1.000 to -1.016 mV with no failure, on the schematic at tt, ss_cold and ff_hot and on the extraction at tt. The runs, the fix and the extraction's figures are given in the note on channel 1 in the topology check. Note that the topology bench as run by make topology simulates the extraction of biquad 1, in which its copy of the biquad core is never used, so it applies no offset at all.

@@ -1,0 +1,58 @@
+# Channel 1 in the topology check
+
+## 1. Cause
+
+The summing nodes of ota a (dsp, dsn) are shared by the four slots. In a slot's window the loop holds them at the OTA's own virtual ground, which lies one input offset away from zero. The rs phase tied them to vcmi in every slot gap, so each window began by charging their capacitance C_s from zero back to the offset, and that charge came from the slot's D. Charge balance on D over a period then gives a DC output of (1 + C_s/U1) times the offset instead of once. C_s is the same for every slot while U1 is not, so the excess is largest for channel 1, whose U1 is 1.531 pF against 9.284 pF for channel 12 and the zero-input slot and 10.764 pF for channel 23.
+
+The cause was shown on analysis copies of the assembled topology deck at tt, each run in ngspice on one thread. The schematic copies use the schematic biquad 1, in which the deck's own biquad core puts the offset sources in series with each OTA's positive input. The extracted copies take the extraction of biquad 1 with the same sources placed at the gate of each OTA's positive input device. The following table gives ota a's shift for 1 mV of offset, fitted by scripts/topology.tcl, and C_s = (|shift|/offset - 1) U1 for each slot.
+
+| Netlist | Summing nodes in the gap | Channel 1 (mV) | Channel 12 (mV) | Channel 23 (mV) | Zero input (mV) | C_s per slot (pF) | Failures |
+|---|---|---|---|---|---|---|---|
+| schematic | tied to vcmi | -1.3270 | -1.0538 | -1.0463 | -1.0539 | 0.501, 0.499, 0.498, 0.500 | 2 |
+| schematic, 0.4 pF added on each node | tied to vcmi | -1.5880 | -1.0970 | -1.0835 | -1.0970 | 0.900, 0.901, 0.899, 0.901 | 2 |
+| schematic | left alone | -1.0069 | -1.0009 | -1.0007 | -1.0011 | 0.011, 0.008, 0.008, 0.010 | 0 |
+| extraction | tied to vcmi | -2.4031 | -1.2232 | -1.1939 | -1.2231 | 2.148, 2.072, 2.087, 2.071 | 6 |
+
+Every slot gives the same C_s within 2%, the added 0.4 pF appears exactly, and without the tie the excess falls to 1% or less. Of the schematic's 0.50 pF, the estimated wiring is 60 fF and nearly all the rest is the gate capacitance of the OTA's 64/1 um input device. The drawn biquad 1 adds 0.57 pF from each summing node to ground and 0.50 pF between the two, which counts twice for a differential charge, so C_s is about 2.1 pF and channel 1's output moves by 2.4 times the offset. Ota b's summing nodes took the same charge from B, which section 4 covers.
+
+## 2. Fix
+
+The ties of all four summing nodes to vcmi were removed from biquad_core, for both biquads. The short of each OTA's outputs remains, so every window still opens from a zero differential output, which bounds the slot-change step. The summing nodes now carry into the next window only their settling error, the output over the OTA's gain. At full scale (0.3 V per side and 61 dB) that is about 0.27 mV, which on the extraction's 2.1 pF and channel 23's 6 pF integrators is about -70 dB of memory against the -40 dB limit. What is lost is the clean-up of a clipped integrator's summing node, which bears on memory.overload_db (a printed figure with no limit). The per-slot charge that the ties' switches injected when rs fell is gone too, which changes the per-slot error charges of the offset row.
+
+Ota b's ties were removed as well because the same charge, taken from B at the start of each window, leaves the output sampled at the end of p2 off by C_s/B times ota b's offset (section 4). Biquad 1 loses four sw_n devices (702 devices in 80 tracks, 5651.3 by 260.8 um). LVS matches, and DRC shows only the recommended MIM.gR area rule, which is open as before (signoff run signoff/biquad1.toml --only drc,lvs).
+
+## 3. Results
+
+The removal of ota a's ties alone was run first, on the same analysis copies at each corner (ngspice, one thread, offsets of 1 mV and a 0.2 V step, 24 master periods a segment unless noted). The following table gives ota a's shift per slot, the spread of those shifts, the check's failures and the CPU seconds per master period.
+
+| Corner | Netlist | Channel 1 (mV) | Channel 12 (mV) | Channel 23 (mV) | Zero input (mV) | Spread (mV) | Failures | CPU s per period |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | -1.0069 | -1.0009 | -1.0007 | -1.0011 | 0.0062 | 0 | 3.53 |
+| ss_cold | schematic | -1.0038 | -1.0007 | -1.0005 | -1.0008 | 0.0034 | 0 | 4.84 |
+| ff_hot | schematic | -1.0135 | -1.0025 | -1.0021 | -1.0027 | 0.0113 | 0 | 4.87 |
+| tt | extraction | -1.2561 | -1.0125 | -1.0100 | -1.0104 | 0.2461 | 5 | 5.54 |
+| tt | extraction, reltol 1e-4, chgtol 1e-14 | -1.1471 | -1.0065 | -1.0101 | -1.0121 | 0.1406 | 4 | 12.56 |
+| ss_cold | extraction | -2.1290 | -1.0224 | -1.0102 | -1.0084 | 1.1207 | 5 | 5.49 |
+| ff_hot | extraction | -1.5966 | -0.9894 | -1.0108 | -1.0156 | 0.6073 | 5 | 5.77 |
+| tt | extraction, 48 periods a segment | -0.9939 | -1.0123 | -1.0100 | -1.0106 | 0.0184 | 2 | 6.17 |
+
+On the schematic every slot moves by minus the offset within 1.4%, ota b's offset reaches no output by more than 0.09 mV, and the step leaves every output within 0.15 mV, where the resonant lowpass would sit at 9.6 to 57 mV. On the extraction channels 12 and 23 and the zero-input slot move within 1.6% at every corner. Channel 1's level there is not resolved in six samples a segment: its samples scatter by 8 to 13 uV about the fit (0.02 uV on the schematic and 4.8 uV on the extraction with the tie), most in the first segment, where the extracted deck is still starting up. At ff_hot the summing nodes' common mode rises from about 270 mV to 326 mV over the first periods with and without the tie. With 48 periods a segment the fit resolves channel 1 at -0.994 mV. The two failures left there are ota b's offset on channels 1 and 23 (0.25 and 0.28 mV), which section 4 covers.
+
+Ring-down at tt (signoff sim signoff/hunvox.toml ringdown --corner tt, extraction) gave f0 = 1316.3 Hz, radius 0.97288 and f0_error_pct 0.0859 with ota a's ties removed, against 1316.3 Hz, 0.97288 and 0.0851 for an analysis copy with the tie, at 5.75 CPU s per period. In the same runs channel 23 follows channel 12's 295 mV ring with samples of at most 0.69 mV, and removing the tie changed them by at most 0.052 mV, which is -75 dB of channel 12's peak.
+
+## 4. Ota b's offset
+
+With ota b's ties kept, ota b's 1 mV moved the schematic's outputs by 0.038 to 0.084 mV and the extraction's by 0.14 to 0.28 mV, which fails channel 23 on the extraction. Times each slot's B (12 pF, or 6 pF for channel 23) these give 0.46 to 0.50 pF on the schematic and 1.68 to 1.71 pF on the extraction, the capacitance of ota b's summing nodes. The D loop fixes ota b's output in p1, when U samples it, and B then gives up that charge at the start of each window, so the output read at the end of p2 moves by C_s/B times the offset. In biquad 2 the sign stage samples ota d's output in p2, so this term reaches the rectified sample with a ratio that differs by slot. The following table gives the runs without any summing-node tie, on the same copies as above.
+
+| Corner | Netlist | Ota a, channels 1, 12, 23, zero (mV) | Ota b, largest (mV) | Step, largest (mV) | Failures | CPU s per period |
+|---|---|---|---|---|---|---|
+| tt | schematic | -1.0070, -1.0009, -1.0007, -1.0012 | 0.0048 | 0.166 | 0 | 4.48 |
+| ss_cold | schematic | -1.0060, -1.0006, -1.0004, -1.0013 | 0.0085 | 0.257 | 0 | 4.63 |
+| ff_hot | schematic | -1.0118, -1.0025, -1.0021, -1.0027 | 0.0038 | 0.091 | 0 | 4.36 |
+| tt | extraction, 48 periods a segment | -1.0156, -1.0096, -1.0097, -1.0104 | 0.0183 | 2.17 | 0 | 8.64 |
+
+The step's largest shift is channel 1's, against its allowance of 5.7 mV (10% of J1/A1 times the step), and comes from its fit on the extraction. The CPU figures were taken with other runs sharing the cores.
+
+## 5. The topology bench on the extraction
+
+The topology bench takes its offsets from a copy of the biquad core that it defines before the product's own. Biquad 1's extraction is flat, so in `make topology`, which simulates that extraction, the copy is never instantiated. The expanded listing of the assembled deck (ngspice listing expand) holds no offset source, so the bench's offset segments apply none. The extraction runs above put the sources in series with the gates of the OTAs' positive input devices, which the bench must do on the extraction too. Channel 1 also needs longer segments on the extraction (48 master periods gave a resolved fit) or a start that has settled.
