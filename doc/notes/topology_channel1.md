@@ -38,7 +38,7 @@ The removal of ota a's ties alone was run first, on the same analysis copies at 
 
 On the schematic every slot moves by minus the offset within 1.4%, ota b's offset reaches no output by more than 0.09 mV, and the step leaves every output within 0.15 mV, where the resonant lowpass would sit at 9.6 to 57 mV. On the extraction channels 12 and 23 and the zero-input slot move within 1.6% at every corner. Channel 1's level there is not resolved in six samples a segment: its samples scatter by 8 to 13 uV about the fit (0.02 uV on the schematic and 4.8 uV on the extraction with the tie), most in the first segment, where the extracted deck is still starting up. At ff_hot the summing nodes' common mode rises from about 270 mV to 326 mV over the first periods with and without the tie. With 48 periods a segment the fit resolves channel 1 at -0.994 mV. The two failures left there are ota b's offset on channels 1 and 23 (0.25 and 0.28 mV), which section 4 covers.
 
-Ring-down at tt (signoff sim signoff/hunvox.toml ringdown --corner tt, extraction) gave f0 = 1316.3 Hz, radius 0.97288 and f0_error_pct 0.0859 with ota a's ties removed, against 1316.3 Hz, 0.97288 and 0.0851 for an analysis copy with the tie, at 5.75 CPU s per period. In the same runs channel 23 follows channel 12's 295 mV ring with samples of at most 0.69 mV, and removing the tie changed them by at most 0.052 mV, which is -75 dB of channel 12's peak.
+Ring-down at tt (signoff sim signoff/hunvox.toml ringdown --corner tt, extraction) gave f0 = 1316.3 Hz, radius 0.97288 and f0_error_pct 0.0859 with ota a's ties removed, against 1316.3 Hz, 0.97288 and 0.0851 for an analysis copy with the tie, at 5.75 CPU s per period. In the same runs channel 23 follows channel 12's 295 mV ring with samples of at most 0.69 mV, and removing the tie changed them by at most 0.052 mV, which is -75 dB of channel 12's peak. With every tie removed the ring-down gave 1316.3 Hz, 0.97288 and 0.0850% at 9.38 CPU s per period with the cores shared, and channel 23's samples reached 0.76 mV and moved by at most 0.063 mV (-73.4 dB).
 
 ## 4. Ota b's offset
 
