@@ -51,7 +51,7 @@ With ota b's ties kept, ota b's 1 mV moved the schematic's outputs by 0.038 to 0
 | ff_hot | schematic | -1.0118, -1.0025, -1.0021, -1.0027 | 0.0038 | 0.091 | 0 | 4.36 |
 | tt | extraction, 48 periods a segment | -1.0156, -1.0096, -1.0097, -1.0104 | 0.0183 | 2.17 | 0 | 8.64 |
 
-At ff_hot on the extraction with 24 periods a segment, channels 12, 23 and the zero-input slot gave -0.9908, -1.0095 and -1.0153 mV for ota a and at most 0.023 mV for ota b (12.53 CPU s per period), while channel 1's fit was again unresolved (three failures, all on channel 1). The step's largest shift in the table is channel 1's, against its allowance of 5.7 mV (10% of J1/A1 times the step), and comes from its fit on the extraction. The CPU figures were taken with other runs sharing the cores.
+At ff_hot on the extraction with 24 periods a segment, channels 12, 23 and the zero-input slot gave -0.9908, -1.0095 and -1.0153 mV for ota a and at most 0.023 mV for ota b (12.53 CPU s per period), while channel 1's fit was again unresolved (three failures, its ota b and step shifts and the spread that its ota a shift of -1.1697 mV sets). The step's largest shift in the table is channel 1's, against its allowance of 5.7 mV (10% of J1/A1 times the step), and comes from its fit on the extraction. The CPU figures were taken with other runs sharing the cores.
 
 ## 5. The topology bench on the extraction
 
