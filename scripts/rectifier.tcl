@@ -2,6 +2,8 @@
 # rectifier.tcl    Rectifier latch against its strobe
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] wave.tcl]
+
 namespace eval rectifier {
     variable names {strobe p1 q qb oa ob straight crossed diff out}
 
@@ -14,50 +16,16 @@ namespace eval rectifier {
     variable after 100e-9
 }
 
-# wrdata table of the rectifier bench: a time and a value for each name
+# wrdata table of the rectifier bench, its time in order
 proc rectifier::read_table {path} {
     variable names
-    if {![file readable $path]} {
-        error "no table $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set columns [expr {2*[llength $names]}]
-    set table [dict create time {}]
-    foreach name $names {
-        dict set table $name {}
-    }
-    set number 0
+    set table [wave::read $path $names]
     set last ""
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != $columns} {
-            error "$path line $number has [llength $line] columns, not $columns"
-        }
-        foreach value $line {
-            if {![string is double -strict $value]} {
-                error "$path line $number holds '$value', which is no number"
-            }
-        }
-        set time [lindex $line 0]
+    foreach time [dict get $table time] {
         if {$last ne "" && $time < $last} {
-            error "$path line $number: time runs backwards"
+            error "$path: time runs backwards at $time s"
         }
         set last $time
-        dict lappend table time $time
-        set k 1
-        foreach name $names {
-            dict lappend table $name [lindex $line $k]
-            incr k 2
-        }
-    }
-    if {[llength [dict get $table time]] < 2} {
-        error "$path holds no run"
     }
     return $table
 }

@@ -157,7 +157,7 @@ test file {the table is read back as written} -body {
 
 test missing {a missing table fails} -body {
     rectifier::read_table [file join [temporaryDirectory] none.txt]
-} -returnCodes error -match glob -result {no table *}
+} -returnCodes error -match glob -result {no waveform file *}
 
 test garbled {a word in the table fails} -body {
     set text [written [run {0.3 -0.3}]]
@@ -169,6 +169,13 @@ test short {a line with a column missing fails} -body {
     set path [makeFile "0 1 0 1 0 1\n" rectifier.txt]
     rectifier::read_table $path
 } -returnCodes error -match glob -result {*has 6 columns, not 20}
+
+test backwards {a time that runs backwards fails} -body {
+    set lines [split [string trim [written [run {0.3 -0.3}]]] \n]
+    set swapped [concat [lrange $lines 0 1] [list [lindex $lines 3] [lindex $lines 2]] [lrange $lines 4 end]]
+    set path [makeFile [join $swapped \n] rectifier.txt]
+    rectifier::read_table $path
+} -returnCodes error -match glob -result {*time runs backwards at *}
 
 test unresolved {a latch left between the rails at strobe end fails} -body {
     set table [run {0.3 -0.3}]
