@@ -43,12 +43,11 @@ the fix and the test or run that covers it. A run named here is a bench of
        and not run yet, about 96 master periods), the whole-circuit settle
        run at tt (channel 12 and 23 updates match equation 1a), scripts test
        ``zero-at-dc``, the agreement row (not built yet). Channel 1's
-       excess offset gain came from the rs tie of the summing nodes, which
-       is removed. Analysis copies of the topology deck then give no
+       excess offset gain comes from the rs tie of the summing nodes.
+       Without the tie, analysis copies of the topology deck give no
        failure on the schematic at every corner and on the extraction at
-       tt (doc/notes/topology_channel1.md). ``make topology`` itself puts
-       its offsets in a copy of the core that the extraction leaves
-       unused: uncovered
+       tt, but the whole circuit then finds no operating point, so the tie
+       stays (doc/notes/topology_channel1.md): uncovered
    * - R2
      - From rest channel 12 needs about 400 master periods to settle, so
        tone and burst measured onset ringing
@@ -89,14 +88,13 @@ the fix and the test or run that covers it. A run named here is a bench of
      - A clipped channel 12 left 83 mV on a shared summing node, handing
        25 fC to channel 23 and pulling the node to -0.17 V
      - Costs margin
-     - rs shorts each OTA's outputs in the slot gap. Its tie of the
-       summing nodes to vcmi was removed, because it charged their
-       capacitance by the OTA's offset in every window and so made the
-       offset gain depend on U (channel 1 at 1.33 times the offset on the
-       schematic, 2.4 times on the extraction). A clipped integrator's
-       summing node is therefore no longer cleared between slots
-     - memory (crosstalk_db, overload_db and summing_min_v), not run on the
-       design without the tie: uncovered
+     - rs shorts each OTA's outputs and ties its summing nodes to vcmi in
+       the slot gap. The tie charges the summing nodes' capacitance by the
+       OTA's offset in every window, which makes the offset gain depend on
+       U (channel 1 at 1.33 times the offset on the schematic, 2.4 times on
+       the extraction), and its removal waits on the whole circuit's
+       operating point (doc/notes/topology_channel1.md)
+     - memory (crosstalk_db, overload_db and summing_min_v)
    * - R8
      - seq_clk rose with the fall of we, so two slots' capacitors could be
        in parallel for 0.5 ns

@@ -17,6 +17,8 @@ Every slot gives the same C_s within 2%, the added 0.4 pF appears exactly, and w
 
 ## 2. Fix
 
+The fix below was run on the block deck and in the sign-off benches of biquad 1, but it is not in the product yet, because the whole circuit then finds no operating point (section 6).
+
 The ties of all four summing nodes to vcmi were removed from biquad_core, for both biquads. The short of each OTA's outputs remains, so every window still opens from a zero differential output, which bounds the slot-change step. The summing nodes now carry into the next window only their settling error, the output over the OTA's gain. At full scale (0.3 V per side and 61 dB) that is about 0.27 mV, which on the extraction's 2.1 pF and channel 23's 6 pF integrators is about -70 dB of memory against the -40 dB limit. What is lost is the clean-up of a clipped integrator's summing node, which bears on memory.overload_db (a printed figure with no limit). The per-slot charge that the ties' switches injected when rs fell is gone too, which changes the per-slot error charges of the offset row.
 
 Ota b's ties were removed as well because the same charge, taken from B at the start of each window, leaves the output sampled at the end of p2 off by C_s/B times ota b's offset (section 4). Biquad 1 loses four sw_n devices (702 devices in 80 tracks, 5651.3 by 260.8 um). LVS matches, and DRC shows only the recommended MIM.gR area rule, which is open as before (signoff run signoff/biquad1.toml --only drc,lvs).
@@ -56,3 +58,18 @@ At ff_hot on the extraction with 24 periods a segment, channels 12, 23 and the z
 ## 5. The topology bench on the extraction
 
 The topology bench takes its offsets from a copy of the biquad core that it defines before the product's own. Biquad 1's extraction is flat, so in `make topology`, which simulates that extraction, the copy is never instantiated. The expanded listing of the assembled deck (ngspice listing expand) holds no offset source, so the bench's offset segments apply none. The extraction runs above put the sources in series with the gates of the OTAs' positive input devices, which the bench must do on the extraction too. Channel 1 also needs longer segments on the extraction (48 master periods gave a resolved fit) or a start that has settled.
+
+## 6. Whole circuit
+
+With the ties removed, the memory bench at tt (signoff sim bench/long.toml memory --corner tt) found no operating point: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed. Without the ties the summing nodes have no DC path but the switches' leakage and ngspice's rshunt, so the operating point of each integrator is left undefined. A copy of that deck with an initial condition of vcmi on the eight summing nodes converged by dynamic gmin stepping and ran its first 0.3 us. No whole-circuit bench has run to its end without the ties.
+
+A CI run of the design without the ties (commit 52ecf9b) was stopped before its power bench. The rows that had ended gave the figures in the following table, against those of the design with the ties (CI run of 3674b8a).
+
+| Row | With the ties | Without the ties |
+|---|---|---|
+| offset, worst of 16 seeds | 0.962 mV | 0.202 mV |
+| psrr, worst seed | 49.92 dB (16 seeds) | 50.73 dB (11 seeds ended) |
+| resonance at tt and ss_cold | 0.0851 and 0.0790 % | 0.0850 and 0.0789 % |
+| threshold | 2.625 mV (16 seeds) | 1.375 mV (6 seeds ended) |
+
+The ties therefore stay in spice/biquad.spice until the whole-circuit benches start from a defined summing-node level and run to their end without them.
