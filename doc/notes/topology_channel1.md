@@ -70,6 +70,5 @@ A CI run of the design without the ties (commit 52ecf9b) was stopped before its 
 | offset, worst of 16 seeds | 0.962 mV | 0.202 mV |
 | psrr, worst seed | 49.92 dB (16 seeds) | 50.73 dB (11 seeds ended) |
 | resonance at tt and ss_cold | 0.0851 and 0.0790 % | 0.0850 and 0.0789 % |
-| threshold | 2.625 mV (16 seeds) | 1.375 mV (6 seeds ended) |
 
 The ties therefore stay in spice/biquad.spice until the whole-circuit benches start from a defined summing-node level and run to their end without them.
