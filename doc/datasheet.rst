@@ -190,7 +190,7 @@ mismatch seeds. The runs are listed in section 5.1.
      - no figure (time-out)
      - -107.4 dB
      - extracted
-     - CI
+     - CI of 3ef6176
    * - Rectifier threshold
      - 12 mV
      - 2.625 mV
@@ -218,14 +218,14 @@ mismatch seeds. The runs are listed in section 5.1.
      - no figure (time-out)
      - no figure (time-out)
      - extracted
-     - CI
+     - CI of 3ef6176
    * - Function, typical
      - 20 dB
-     - 44.355 dB
+     - 44.422 dB
      - 
      - 
-     - schematic
-     - sim tone
+     - extracted
+     - long tone
    * - Function
      - 5 %
      - not run
@@ -316,8 +316,14 @@ The runs named in the table are given in the following table.
    * - Run
      - Command
    * - CI
-     - ``bash .ci/run`` in a clean clone of commit 3ef6176, figures from
+     - ``bash .ci/run`` in a clean clone of commit bfbf3ca, figures from
        the run folders of build/signoff/hunvox
+   * - CI of 3ef6176
+     - the same on an earlier commit with the same circuit, whose CI still
+       held the tone, memory and settle benches
+   * - long NAME
+     - ``signoff sim bench/long.toml NAME --corner tt`` on commit 3674b8a,
+       the same circuit
    * - CI of d4d4c17
      - the same on an earlier commit with the same OTA and bias_gen
    * - biquad1
@@ -369,12 +375,20 @@ generated files.
 A row that is not met, not measured or not built stands in signoff/pending
 with its best figure and its reason. Switch settling misses because ota c
 ends 1.1% off equation 1a against the 1% that its measure holds, the OTA's
-finite gain, and the function row's 41-period burst is too long for CI. A whole-circuit master
-period costs about 115 CPU s at tt with the cores shared, against a budget of
-10 s, and runs with the default time-step control stopped at clock edges or
-let the rectifier latch change state within one step. The attempts are
-recorded in the project's notes on bench CPU time and whole-circuit
-convergence.
+finite gain. A whole-circuit master period costs 205 to 292 CPU s at tt on
+the extraction with the cores shared, against a budget of 10 s, so the
+tone, memory, settle and burst benches run by ``make long`` and their rows
+stand open in CI. With the default time-step control the whole circuit
+stopped at clock edges or let the rectifier latch change state within one
+step. The attempts are recorded in the project's notes on bench CPU time,
+clk_gen and whole-circuit convergence.
+
+Channel 1 moves by 1.24 to 1.33 times ota a's offset on the schematic,
+because the rs tie of the summing nodes to vcmi charges their capacitance
+by the offset in every window. Without the tie every slot moves by the
+offset within 1.4% on the schematic, but the whole circuit then finds no
+operating point, so the tie stays for now (project note on channel 1 in
+the topology check).
 
 6. Verification cost
 ====================
@@ -421,7 +435,17 @@ machine's eight cores.
      - 10
      - 235
      - 10,459
-     - CI power
+     - power in the CI of 3ef6176
+   * - Whole circuit, extraction, trtol 1
+     - 10
+     - 205.8
+     - 10,171
+     - ``signoff sim bench/long.toml cpu_whole``
+   * - Whole circuit, extraction, trtol 1
+     - 10
+     - 292
+     - 10,752
+     - long tone, 21 periods
 
 7. Changes from the 1993 design
 ===============================

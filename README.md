@@ -33,31 +33,31 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 Biquad 1's core is drawn, passes DRC (every required rule) and LVS in signoff/biquad1.toml, and its extraction is the biquad 1 of every bench in signoff/hunvox.toml, the whole circuit included. Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`, and datasheet figures are in doc/datasheet.rst.
 
-In the following table "CI" is `bash .ci/run` in a clean clone of commit 3ef6176 with an empty HOME (figures from the run folders of build/signoff/hunvox), and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER` on the merged design. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
+In the following table "CI" is `bash .ci/run` in a clean clone of commit bfbf3ca with an empty HOME (figures from the run folders of build/signoff/hunvox), "CI of 3ef6176" is the same on an earlier commit with the same circuit, whose whole-circuit benches still ran in CI, "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER`) on commit 3674b8a, again the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
 | offset | <= 6 mV | 0.962 mV | | | model, error charges from the extracted biquad 1 | CI |
 | resonance | <= 2 % | 0.085 % | 0.079 % | 0.116 % | extracted biquad 1, block deck | CI |
 | psrr | >= 36 dB | 49.92 dB | | | extracted biquad 1, block deck | CI |
-| memory | <= -40 dB | -102.4 dB; the overload run at twice full scale passed its checks | no figure: time-out at 75 min (now 300) | -107.4 dB | extracted biquad 1, whole circuit | CI |
+| memory | <= -40 dB | -102.4 dB; the overload run at twice full scale passed its checks | no figure: time-out in CI of 3ef6176, and the long run was stopped in its second level | -107.4 dB | extracted biquad 1, whole circuit | CI of 3ef6176; long at ss_cold |
 | threshold | <= 12 mV | 2.625 mV | | | schematic | CI |
 | range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | power | <= 250 uW | 118.67 uW | | | extracted biquad 1, whole circuit | CI |
-| settling | <= 6 us | not met: ota b, ota c and F1 end 1.1% off equation 1a (limit 1%) | no figure: time-out at 45 min (now 90) | no figure: time-out at 45 min (now 90) | extracted biquad 1, whole circuit | CI |
-| function_typical | >= 20 dB | running when this table was written; 44.355 dB on the schematic with trtol 1 (sim) | | | extracted biquad 1, whole circuit | CI, sim |
-| function | <= 5 % | not run in CI | | | whole circuit | burst stands in bench/long.toml |
+| settling | <= 6 us | not met: ota b, ota c and F1 end 1.1% off equation 1a (limit 1%) | no figure: time-out at 45 min | no figure: time-out at 45 min | extracted biquad 1, whole circuit | CI of 3ef6176 |
+| function_typical | >= 20 dB | 44.422 dB, run check passed | | | extracted biquad 1, whole circuit | long |
+| function | <= 5 % | not run | | | whole circuit | burst stands in bench/long.toml |
 | agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | model against the block deck | CI |
 | stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI |
 | stability_cm | >= 45 deg | 97.4 deg | 95.5 deg | 96.9 deg | schematic | CI |
 | startup, 1 us ramp | <= 100 us | 21.5 us | 30.5 us | 14.1 us | schematic | CI |
 | startup, 1 ms ramp | <= 100 us | 0 us | 0.28 us | 0 us | schematic | CI |
-| logic_bench | 0 | 0 failures in 475 checks and 294 tagged samples | | | RTL around the model | sim |
-| logic_reset | 0 | 0 unknown outputs | | | RTL | sim |
-| flow_drc | 0 | 0 | | | routed slot_seq | sim |
-| flow_setup | >= 0 ns | 5.752 ns | | | routed slot_seq, slow and fast, 5% derate | sim |
-| flow_hold | >= 0 ns | 0.125 ns | | | routed slot_seq, slow and fast, 5% derate | sim |
+| logic_bench | 0 | 0 failures in 475 checks and 294 tagged samples | | | RTL around the model | CI |
+| logic_reset | 0 | 0 unknown outputs | | | RTL | CI |
+| flow_drc | 0 | 0 | | | routed slot_seq | CI |
+| flow_setup | >= 0 ns | 5.752 ns | | | routed slot_seq, slow and fast, 5% derate | CI |
+| flow_hold | >= 0 ns | 0.125 ns | | | routed slot_seq, slow and fast, 5% derate | CI |
 
 The whole-circuit benches co-simulate the sequencer in Icarus from its synthesised netlist, and each post fails its run when the slot bus, clear or the rectifier latch changes without its clock, or when a preset B or D is more than 1% of full scale off after the first period (doc/notes/sequencer_cosimulation.md). Each prints every OTA's largest excursion beside its figure. The DRC count of the routed sequencer leaves out the kit's global density rules, which bound a whole die (doc/notes/flow_density.md).
 
@@ -72,8 +72,13 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | whole circuit (bench/frontend.inc), schematic, trtol 7 | 10 | 115 | 6,696 | `signoff sim bench/long.toml cpu_whole --corner tt`, 5 to 7 other runs |
 | whole circuit, schematic, trtol 1 | 10 | 215 to 253 | 10,536 | sim power and tone at tt, 8 to 10 other runs |
 | whole circuit, extraction, trtol 1 | 10 | 235 | 10,459 | power in the CI run of 3ef6176 |
+| whole circuit, extraction, trtol 1 | 10 | 205.8 | 10,171 | `signoff sim bench/long.toml cpu_whole --corner tt -j 1`, 4 periods |
+| whole circuit, extraction, trtol 1 | 10 | 292 | 10,752 | long tone, 21 periods |
+| whole circuit with clk_gen replaced by timed sources (analysis copy) | 10 | 129.9 | 6,186 | copy of the cpu_whole deck, 4 periods |
 
-The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). The function row's burst (41 periods a corner) therefore runs by `make long` and not in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s. The CI run of commit 3ef6176 started at 08:30 UTC. Its signoff/biquad1.toml ended SIGNOFF OPEN (DRC with only the recommended MIM density rule open, LVS, extraction, the planted layout fault caught). Its signoff/hunvox.toml had not ended when this table was written, 97 minutes in, with the 21-period tone bench still running, so its wall time is far beyond the specification's aim of 30 minutes. In that run memory at tt and ss_cold and settle at ss_cold and ff_hot ran into the time-outs of that commit, which are longer now.
+The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). Even with clk_gen replaced by ideal timed sources a period costs about 130 CPU s, so no redesign of the timing section reaches the budget (doc/notes/clk_gen.md, section 4). The rows on the whole circuit that take more than one bench of eight periods therefore run by `make long` and not in CI: tone, memory, settle and burst. Power stays in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s.
+
+The CI run of commit 3674b8a, the first without those four benches, took 7,138 s from clone to verdict, with four to eight other simulations sharing the eight cores for most of it. Its hunvox configuration ended SIGNOFF OPEN (15 of 19 rows passed, the other four on the pending list) and biquad1 SIGNOFF OPEN (MIM.gR and the schematic judgement of the resonance row). Its critical path was the power bench, which starts after the offset, resonance, psrr and threshold rows and ran 46 minutes, followed by 17.5 minutes of planted faults. Biquad 1's own configuration now runs its resonance row at tt alone, because the hunvox configuration runs the same deck on the same extraction at all three corners. The run of the present commit is given in section 2.3. Either is far beyond the specification's aim of 30 minutes.
 
 ### 2.2 Layout
 
