@@ -159,9 +159,11 @@ uncovered, with its reason.
        slot_drv stages, co-simulated sequencer, solver settings kept only
        where outputs move by less than 0.1 mV
      - Block deck 729 Newton iterations and 3.1 to 5.2 CPU s per period with
-       the cores shared (``make cpu``). Whole circuit 115 CPU s per period
-       at trtol 7 and 215 to 253 s at trtol 1 with the cores shared, far
-       over its budget: uncovered, listed in signoff/pending
+       the cores shared (``make cpu``). Whole circuit 205.8 CPU s per period
+       on the extraction at trtol 1 with the cores shared, and 129.9 s with
+       clk_gen replaced by ideal timed sources, so neither fewer taps nor
+       leaner drivers reach the budget (doc/notes/clk_gen.md): uncovered,
+       listed in signoff/pending
    * - W3
      - ringdown, burst and psrr ran only by ``make long``, so sign-off had
        no figure for resonance, function or psrr
@@ -236,8 +238,8 @@ uncovered, with its reason.
        find their operating points with 500 iterations a gmin step. In the
        CI run of 3ef6176 settle ran to its end at tt, and memory gave its
        figure at tt and ff_hot before that commit's time-outs stopped its
-       further levels. Runs at every corner with the longer time-outs:
-       uncovered
+       further levels. Both now run by ``make long``, and their ss_cold
+       runs have not ended yet: uncovered
    * - W11
      - Channel 1's U2 (2.05 pF) moves its DC output 4.8 times as far as
        channel 12's for the same error charge
@@ -252,7 +254,7 @@ uncovered, with its reason.
      - Costs the user
      - Whole-circuit CPU budget, gnuplot plots with axes, units and a title
      - gnuplot plots with axes, units and a title (``make run``). ``make run``
-       costs about 40 CPU minutes at the measured whole-circuit cost:
+       costs about 102 CPU minutes (the 21-period tone on the extraction):
        uncovered
    * - W13
      - A co-simulated sequencer starts unknown, and a reset empties every
