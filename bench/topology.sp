@@ -3,40 +3,43 @@
 * topology.sp    Zero at DC and ratio-free offset gain on transistors
 * ----------------------------------------------------------------------------
 
-* This copy of the biquad core puts a source in series with the positive
-* input of each OTA. It comes before block.inc, so ngspice keeps it and
-* ignores the product's own definition (with a warning).
-.subckt biquad_core dsp dsn dop don bsp bsn bop bon vcmo vcmi vbp vbpc vbnc vbn
-+ rs rsb p1 p1b p2 p2b vdd vss
-Vdos dsp dsp_ota PWL(0 0 {seg*period + 0.5*period} 0 {seg*period + 0.5*period + 10n} {offset}
-+ {2*seg*period + 0.5*period} {offset} {2*seg*period + 0.5*period + 10n} 0)
-Vbos bsp bsp_ota PWL(0 0 {2*seg*period + 0.5*period} 0 {2*seg*period + 0.5*period + 10n} {offset}
-+ {3*seg*period + 0.5*period} {offset} {3*seg*period + 0.5*period + 10n} 0)
-Xdota  dsp_ota dsn dop don dcm vbp vbpc vbnc vbn vdd vss ota_fc
-Xdcmfb dop don dcm vcmo vbn p1 p1b p2 p2b vdd vss cmfb_sc
-Xbota  bsp_ota bsn bop bon bcm vbp vbpc vbnc vbn vdd vss ota_fc
-Xbcmfb bop bon bcm vcmo vbn p1 p1b p2 p2b vdd vss cmfb_sc
-Xdrso dop don rs rsb vdd vss sw_tg
-Xdrsp dsp vcmi rs vss sw_n
-Xdrsn dsn vcmi rs vss sw_n
-Xbrso bop bon rs rsb vdd vss sw_tg
-Xbrsp bsp vcmi rs vss sw_n
-Xbrsn bsn vcmi rs vss sw_n
-XWdsp dsp vss cparasitic C=60f
-XWdsn dsn vss cparasitic C=60f
-XWdop dop vss cparasitic C=60f
-XWdon don vss cparasitic C=60f
-XWbsp bsp vss cparasitic C=60f
-XWbsn bsn vss cparasitic C=60f
-XWbop bop vss cparasitic C=80f
-XWbon bon vss cparasitic C=80f
-.ends
-
 .include block.inc
 .include ../build/preset/topology.ic
 
 * four segments of seg periods: none, D-OTA offset, B-OTA offset, input step
-.param seg=24 offset=1m dc_volts=0.2 dc_at={3*seg*period + 0.5*period}
+.param seg=48 offset=1m dc_volts=0.2 dc_at={3*seg*period + 0.5*period}
+
+* ----------------------------------------------------------------------------
+* Input offsets
+* ----------------------------------------------------------------------------
+
+* Biquad 1's extraction is flat, so no source can be placed in series with
+* an OTA's input from the deck. Each offset is applied instead as the change
+* of the positive input device's current that the offset at its gate would
+* cause: two copies of that device see its drain, source and body, one with
+* the gate at the summing node and one with the gate moved down by the
+* offset, and their difference is added from tail to foldn. The net names
+* are those of the schematic, so the same lines serve with --schematic.
+.subckt input_offset sum fold tail shift
+Egate      gate       0 sum   0     1
+Eshifted   shifted    0 sum   shift 1
+Edrain     drain      0 fold  0     1
+Esource    source     0 tail  0     1
+Vplain     source     plain   0
+Vmoved     source     moved   0
+* copy of ota_fc's input device
+XMplain drain gate    plain plain sg13_lv_pmos w=64u l=1u ng=8 m=1 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+XMmoved drain shifted moved moved sg13_lv_pmos w=64u l=1u ng=8 m=1 ad=12.16p as=14.56p pd=67.04u ps=83.64u
+Fmoved tail fold Vmoved 1
+Fplain fold tail Vplain 1
+.ends
+
+Vdos dos 0 PWL(0 0 {seg*period + 0.5*period} 0 {seg*period + 0.5*period + 10n} {offset}
++ {2*seg*period + 0.5*period} {offset} {2*seg*period + 0.5*period + 10n} 0)
+Vbos bos 0 PWL(0 0 {2*seg*period + 0.5*period} 0 {2*seg*period + 0.5*period + 10n} {offset}
++ {3*seg*period + 0.5*period} {offset} {3*seg*period + 0.5*period + 10n} 0)
+Xdos xdut.xbq1.dsp xdut.xbq1.xcore.xdota.foldn xdut.xbq1.xcore.xdota.tail dos input_offset
+Xbos xdut.xbq1.bsp xdut.xbq1.xcore.xbota.foldn xdut.xbq1.xcore.xbota.tail bos input_offset
 
 .save v(b1p) v(b1n)
 .tran 0.5u {4*seg*period + 0.5*period}
