@@ -55,4 +55,13 @@ At ff_hot on the extraction with 24 periods a segment, channels 12, 23 and the z
 
 ## 5. The topology bench on the extraction
 
-The topology bench takes its offsets from a copy of the biquad core that it defines before the product's own. Biquad 1's extraction is flat, so in `make topology`, which simulates that extraction, the copy is never instantiated. The expanded listing of the assembled deck (ngspice listing expand) holds no offset source, so the bench's offset segments apply none. The extraction runs above put the sources in series with the gates of the OTAs' positive input devices, which the bench must do on the extraction too. Channel 1 also needs longer segments on the extraction (48 master periods gave a resolved fit) or a start that has settled.
+The topology bench once took its offsets from a copy of the biquad core that it defined ahead of the product's own. Biquad 1's extraction is flat, so in `make topology` that copy was never instantiated and the offset segments applied nothing. A flat netlist also leaves no place for a source in series with an input gate, so the bench now applies each offset as the change in current that it would cause in the OTA's positive input device. Two copies of that device (64/1 um) take the drain (foldn), source and body (tail) voltages of the real one through voltage followers. One copy has its gate at the summing node (dsp or bsp) and the other 1 mV lower, and the difference of their currents is added from tail to foldn. With no offset the two copies carry the same current, so nothing is added. The nets are reached by their schematic names, which the extraction keeps, so the same lines serve the schematic. A copy of the deck with one-period segments, run at tt with --schematic, added 0.1151 uA to ota a in its offset segment and nothing to ota b, and the reverse in the next segment. The same copy on the extraction added 0.1151 uA to ota a. The copies reproduce the channel current only. The gate charge of the real device still follows the summing node, which without the reset tie gives a constant charge and no per-period error. Each segment is 48 master periods long, as the post is told in bench/long.toml.
+
+The following table gives the bench's figures on the extraction (ngspice, one thread, with other runs sharing the cores) next to the analysis copy with sources in series with the gates (section 4, 48 periods a segment).
+
+| Corner | Offset applied as | Ota a, channels 1, 12, 23, zero (mV) | Spread (mV) | Ota b, largest (mV) | Step, largest (mV) | Failures | CPU s per period |
+|---|---|---|---|---|---|---|---|
+| tt | series gate source | -1.0156, -1.0096, -1.0097, -1.0104 | 0.0060 | 0.0183 | 2.17 | 0 | 8.64 |
+| tt | input-device copies | -0.9203, -1.0099, -1.0102, -1.0109 | 0.0906 | 0.0861 | 0.973 | 0 | 8.72 |
+
+The tt row was made by `make topology` (signoff sim bench/long.toml topology --corner tt --out build/topology, then scripts/topology.tcl with 48-period segments) in 1679 s for 192.5 periods. Channels 12 and 23 and the zero-input slot agree with the series sources within 0.0005 mV, so the OTA sees the same offset. Channel 1 lies 0.095 mV away from the series run, and both its ota b and its step figures are its own largest. The offset is common to every slot, so that gap most likely comes from the fit's resolution of channel 1 rather than from the injection. The spread of 0.0906 mV passes the 0.1 mV limit with little margin, so a run whose channel 1 scatters a little more can fail. A settled start would take the first segment's start-up out of channel 1's fit and is the next step.
