@@ -64,6 +64,6 @@ The following table gives the bench's figures on the extraction (ngspice, one th
 | tt | series gate source | -1.0156, -1.0096, -1.0097, -1.0104 | 0.0060 | 0.0183 | 2.17 | 0 | 8.64 |
 | tt | input-device copies | -0.9203, -1.0099, -1.0102, -1.0109 | 0.0906 | 0.0861 | 0.973 | 0 | 8.72 |
 
-The tt row was made by `make topology` (signoff sim bench/long.toml topology --corner tt --out build/topology, then scripts/topology.tcl with 48-period segments) in 1679 s for 192.5 periods. Channels 12 and 23 and the zero-input slot agree with the series sources within 0.0005 mV, so the OTA sees the same offset. Channel 1 lies 0.095 mV away from the series run, and both its ota b and its step figures are its own largest. The offset is common to every slot, so that gap most likely comes from the fit's resolution of channel 1 rather than from the injection. The spread of 0.0906 mV passes the 0.1 mV limit with little margin, so a run whose channel 1 scatters a little more can fail.
+The tt row was made by `make topology` (signoff sim bench/long.toml topology --corner tt --out build/topology, then scripts/topology.tcl with 48-period segments) in 1679 s for 192.5 periods. Channels 12 and 23 and the zero-input slot agree with the series sources within 0.0005 mV, so the OTA sees the same offset. Channel 1 lies 0.095 mV away from the series run, and the largest ota b and step figures are channel 1's too. The offset is common to every slot, so that gap most likely comes from the fit's resolution of channel 1 rather than from the injection. The spread of 0.0906 mV passes the 0.1 mV limit with little margin, so a run whose channel 1 scatters a little more can fail.
 
 Channel 1's samples leave residuals of 11.2 uV rms (24 uV at most) about the joint fit, against 0.8 to 1.9 uV for the other slots, and they are as large in the first segment as in the last. A refit of the same samples without the first 4 or 8 samples of the first segment moved channel 1's ota a shift to -1.129 and -1.107 mV and left the residuals at 11 uV, so a settled start alone would not resolve it. In the last 3 us of its window channel 1's output still moves by about 1 uV every 0.5 us, where channel 12's moves by 0.06 uV, which suggests that its sample still carries part of what the slot before it left on the OTA. Because channel 1 moves only 1.6% of the distance per sample, such an error is magnified in its fitted level, which moved by 0.21 mV between the refits above. Sampling channel 1 later in its window or fitting more samples would tighten the figure.
