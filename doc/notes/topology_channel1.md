@@ -63,7 +63,10 @@ The following table gives the bench's figures on the extraction (ngspice, one th
 |---|---|---|---|---|---|---|---|
 | tt | series gate source | -1.0156, -1.0096, -1.0097, -1.0104 | 0.0060 | 0.0183 | 2.17 | 0 | 8.64 |
 | tt | input-device copies | -0.9203, -1.0099, -1.0102, -1.0109 | 0.0906 | 0.0861 | 0.973 | 0 | 8.72 |
+| ss_cold | input-device copies | -1.2045, -1.0156, -1.0096, -1.0139 | 0.1949 | 0.1935 | 0.275 | 2 | 6.05 |
 
-The tt row was made by `make topology` (signoff sim bench/long.toml topology --corner tt --out build/topology, then scripts/topology.tcl with 48-period segments) in 1679 s for 192.5 periods. Channels 12 and 23 and the zero-input slot agree with the series sources within 0.0005 mV, so the OTA sees the same offset. Channel 1 lies 0.095 mV away from the series run, and the largest ota b and step figures are channel 1's too. The offset is common to every slot, so that gap most likely comes from the fit's resolution of channel 1 rather than from the injection. The spread of 0.0906 mV passes the 0.1 mV limit with little margin, so a run whose channel 1 scatters a little more can fail.
+The tt row was made by `make topology` (signoff sim bench/long.toml topology --corner tt --out build/topology, then scripts/topology.tcl with 48-period segments) in 1679 s for 192.5 periods, and the ss_cold row by signoff sim bench/long.toml topology --corner ss_cold -j 1 --out build/runs/topo_ss with the same post, in 1165 s. Channels 12 and 23 and the zero-input slot agree with the series sources within 0.0005 mV, so the OTA sees the same offset. Channel 1 lies 0.095 mV away from the series run, and the largest ota b and step figures are channel 1's too. The offset is common to every slot, so that gap most likely comes from the fit's resolution of channel 1 rather than from the injection. The spread of 0.0906 mV passes the 0.1 mV limit with little margin, so a run whose channel 1 scatters a little more can fail.
 
 Channel 1's samples leave residuals of 11.2 uV rms (24 uV at most) about the joint fit, against 0.8 to 1.9 uV for the other slots, and they are as large in the first segment as in the last. A refit of the same samples without the first 4 or 8 samples of the first segment moved channel 1's ota a shift to -1.129 and -1.107 mV and left the residuals at 11 uV, so a settled start alone would not resolve it. In the last 3 us of its window channel 1's output still moves by about 1 uV every 0.5 us, where channel 12's moves by 0.06 uV, which suggests that its sample still carries part of what the slot before it left on the OTA. Because channel 1 moves only 1.6% of the distance per sample, such an error is magnified in its fitted level, which moved by 0.21 mV between the refits above. Sampling channel 1 later in its window or fitting more samples would tighten the figure.
+
+At ss_cold channel 1 fails on its ota a shift (20.5% from the offset against the 20% allowed) and on the spread. Its samples there fit within 1.19 uV rms, so the fit is resolved, but all three of its shifts carry about the same extra -0.19 to -0.28 mV (-0.2045 on ota a, -0.1935 on ota b, -0.275 on the step). Every shift is taken from the first segment's level, so this common term points to that level. Measured against the ota b segment instead, where ota b's own offset moves no slot by more than 0.0085 mV on the schematic (section 4), channel 1's ota a shift is -1.011 mV at ss_cold and -1.006 mV at tt, in line with the other slots. In the first segment channel 1 still rings from the start (its samples go from -0.006 to -0.067 mV and back to +0.030 mV at ss_cold), and its fitted level is an extrapolation of that ring. The remaining step is a start that has settled, an unfitted lead-in ahead of the first segment, which needs the post to skip those periods. ff_hot was not run with this bench.
