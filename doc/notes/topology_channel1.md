@@ -69,4 +69,4 @@ The tt row was made by `make topology` (signoff sim bench/long.toml topology --c
 
 Channel 1's samples leave residuals of 11.2 uV rms (24 uV at most) about the joint fit, against 0.8 to 1.9 uV for the other slots, and they are as large in the first segment as in the last. A refit of the same samples without the first 4 or 8 samples of the first segment moved channel 1's ota a shift to -1.129 and -1.107 mV and left the residuals at 11 uV, so a settled start alone would not resolve it. In the last 3 us of its window channel 1's output still moves by about 1 uV every 0.5 us, where channel 12's moves by 0.06 uV, which suggests that its sample still carries part of what the slot before it left on the OTA. Because channel 1 moves only 1.6% of the distance per sample, such an error is magnified in its fitted level, which moved by 0.21 mV between the refits above. Sampling channel 1 later in its window or fitting more samples would tighten the figure.
 
-At ss_cold channel 1 fails on its ota a shift (20.5% from the offset against the 20% allowed) and on the spread. Its samples there fit within 1.19 uV rms, so the fit is resolved, but all three of its shifts carry about the same extra -0.19 to -0.28 mV (-0.2045 on ota a, -0.1935 on ota b, -0.275 on the step). Every shift is taken from the first segment's level, so this common term points to that level. Measured against the ota b segment instead, where ota b's own offset moves no slot by more than 0.0085 mV on the schematic (section 4), channel 1's ota a shift is -1.011 mV at ss_cold and -1.006 mV at tt, in line with the other slots. In the first segment channel 1 still rings from the start (its samples go from -0.006 to -0.067 mV and back to +0.030 mV at ss_cold), and its fitted level is an extrapolation of that ring. The remaining step is a start that has settled, an unfitted lead-in ahead of the first segment, which needs the post to skip those periods. ff_hot was not run with this bench.
+At ss_cold channel 1 fails on its ota a shift (20.5% from the offset against the 20% allowed) and on the spread. Its samples there fit within 1.19 uV rms, so the fit is resolved, but all three of its shifts carry about the same extra -0.19 to -0.28 mV (-0.2045 on ota a, -0.1935 on ota b, -0.275 on the step). Every shift is taken from the first segment's level, so this common term points to that level. Measured against the ota b segment instead, where ota b's own offset moved no slot by more than 0.0183 mV in the series-source runs of section 4, channel 1's ota a shift is -1.011 mV at ss_cold and -1.006 mV at tt, in line with the other slots. In the first segment channel 1 still rings from the start (its samples go from -0.006 to -0.067 mV and back to +0.030 mV at ss_cold), and its fitted level is an extrapolation of that ring. The remaining step is a start that has settled, an unfitted lead-in ahead of the first segment, which needs the post to skip those periods. ff_hot was not run with this bench.
