@@ -246,63 +246,63 @@ mismatch seeds. The runs are listed in section 5.1.
      - 88.3 deg
      - 87.2 deg
      - schematic
-     - CI of d4d4c17
+     - CI
    * - Phase margin, common mode
      - 45 deg
      - 97.4 deg
      - 95.5 deg
      - 96.9 deg
      - schematic
-     - CI of d4d4c17
+     - CI
    * - Start-up, 1 us ramp
      - 100 us
      - 21.5 us
      - 30.5 us
      - 14.1 us
      - schematic
-     - CI of d4d4c17
+     - CI
    * - Start-up, 1 ms ramp
      - 100 us
      - 0 us
      - 0.28 us
      - 0 us
      - schematic
-     - CI of d4d4c17
+     - CI
    * - Sequencer bench failures
      - 0
      - 0
      - 
      - 
      - RTL and model
-     - sim logic
+     - CI
    * - Unknown outputs after reset
      - 0
      - 0
      - 
      - 
      - RTL
-     - sim logic_reset
+     - CI
    * - Routed sequencer violations
      - 0
      - 0
      - 
      - 
      - routed
-     - sim flow
+     - CI
    * - Setup slack, slow and fast
      - 0 ns
      - 5.752 ns
      - 
      - 
      - routed
-     - sim flow
+     - CI
    * - Hold slack, slow and fast
      - 0 ns
      - 0.125 ns
      - 
      - 
      - routed
-     - sim flow
+     - CI
 
 5.1 Runs
 --------
@@ -324,8 +324,6 @@ The runs named in the table are given in the following table.
    * - long NAME
      - ``signoff sim bench/long.toml NAME --corner tt`` on commit 3674b8a,
        the same circuit
-   * - CI of d4d4c17
-     - the same on an earlier commit with the same OTA and bias_gen
    * - biquad1
      - ``signoff run signoff/biquad1.toml``, on biquad 1's extraction
    * - sim NAME

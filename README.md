@@ -33,7 +33,7 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 Biquad 1's core is drawn, passes DRC (every required rule) and LVS in signoff/biquad1.toml, and its extraction is the biquad 1 of every bench in signoff/hunvox.toml, the whole circuit included. Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`, and datasheet figures are in doc/datasheet.rst.
 
-In the following table "CI" is `bash .ci/run` in a clean clone of commit bfbf3ca with an empty HOME (figures from the run folders of build/signoff/hunvox), "CI of 3ef6176" is the same on an earlier commit with the same circuit, whose whole-circuit benches still ran in CI, "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER`) on commit 3674b8a, again the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
+In the following table "CI" is `bash .ci/run` in a clean clone of commit bfbf3ca (section 2.3) with an empty HOME (figures from the run folders of build/signoff/hunvox), "CI of 3ef6176" is the same on an earlier commit with the same circuit, whose whole-circuit benches still ran in CI, "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER`) on commit 3674b8a, again the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -72,13 +72,14 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | whole circuit (bench/frontend.inc), schematic, trtol 7 | 10 | 115 | 6,696 | `signoff sim bench/long.toml cpu_whole --corner tt`, 5 to 7 other runs |
 | whole circuit, schematic, trtol 1 | 10 | 215 to 253 | 10,536 | sim power and tone at tt, 8 to 10 other runs |
 | whole circuit, extraction, trtol 1 | 10 | 235 | 10,459 | power in the CI run of 3ef6176 |
+| whole circuit, extraction, trtol 1 | 10 | 191 | 10,459 | power in the CI run of bfbf3ca, one or two other runs |
 | whole circuit, extraction, trtol 1 | 10 | 205.8 | 10,171 | `signoff sim bench/long.toml cpu_whole --corner tt -j 1`, 4 periods |
 | whole circuit, extraction, trtol 1 | 10 | 292 | 10,752 | long tone, 21 periods |
 | whole circuit with clk_gen replaced by timed sources (analysis copy) | 10 | 129.9 | 6,186 | copy of the cpu_whole deck, 4 periods |
 
 The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). Even with clk_gen replaced by ideal timed sources a period costs about 130 CPU s, so no redesign of the timing section reaches the budget (doc/notes/clk_gen.md, section 4). The rows on the whole circuit that take more than one bench of eight periods therefore run by `make long` and not in CI: tone, memory, settle and burst. Power stays in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s.
 
-The CI run of commit 3674b8a, the first without those four benches, took 7,138 s from clone to verdict, with four to eight other simulations sharing the eight cores for most of it. Its hunvox configuration ended SIGNOFF OPEN (15 of 19 rows passed, the other four on the pending list) and biquad1 SIGNOFF OPEN (MIM.gR and the schematic judgement of the resonance row). Its critical path was the power bench, which starts after the offset, resonance, psrr and threshold rows and ran 46 minutes, followed by 17.5 minutes of planted faults. Biquad 1's own configuration now runs its resonance row at tt alone, because the hunvox configuration runs the same deck on the same extraction at all three corners. The run of the present commit is given in section 2.3. Either is far beyond the specification's aim of 30 minutes.
+The CI run of commit 3674b8a, the first with tone, memory and settle out of CI, took 7,138 s from clone to verdict, with four to eight other simulations sharing the eight cores for most of it. Its hunvox configuration ended SIGNOFF OPEN (15 of 19 rows passed, the other four on the pending list) and biquad1 SIGNOFF OPEN (MIM.gR and the schematic judgement of the resonance row). Its critical path was the power bench, which starts after the offset, resonance, psrr and threshold rows and ran 46 minutes, followed by 17.5 minutes of planted faults. Biquad 1's own configuration now runs its resonance row at tt alone, because the hunvox configuration runs the same deck on the same extraction at all three corners. The run of commit bfbf3ca is given in section 2.3. Both are far beyond the specification's aim of 30 minutes.
 
 ### 2.2 Layout
 
@@ -87,6 +88,10 @@ Biquad 1's core is drawn by layout/biquad1.py with the kit's PCells as one row o
 ![Biquad 1's core, in four strips from left to right](doc/img/biquad1_layout.png)
 
 `make run` draws the tone bench's rectified output and each slot's samples with gnuplot into `build/run/tone.png`.
+
+### 2.3 Continuous integration
+
+The CI run of commit bfbf3ca (`bash .ci/run` in a clean clone with an empty HOME, shared/ beside it) passed in 4,616 s, started at 15:33 UTC with one or two other simulations on the machine for its first 20 minutes. The Tcl suite gave 307 passed, 0 failed. signoff/hunvox.toml ended SIGNOFF OPEN with 15 of 19 rows passed and the other four (memory, settling, function_typical, function) on the pending list, its spec check taking 3,530 s and its three planted faults 923 s. signoff/biquad1.toml ended SIGNOFF OPEN with DRC open only on MIM.gR, LVS and extraction passed, its resonance row met on the extraction and judged as schematic, and its layout fault caught. The power bench ran from 31 to 61 minutes into the run (1,527 CPU s for 8 periods, 10,459 Newton iterations a period), so it and the faults after it set the wall time, which is two and a half times the specification's aim of 30 minutes.
 
 ## 3. Use
 
