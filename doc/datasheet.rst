@@ -411,9 +411,9 @@ machine's eight cores.
      - ``make cpu``
    * - Biquad 1 block deck, extraction
      - 3
-     - about 9
-     -
-     - ringdown on biquad1
+     - 9.67
+     - 1,064
+     - ringdown at tt in CI
    * - Rectifier deck
      -
      - 2.4 to 2.7

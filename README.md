@@ -69,6 +69,7 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 |---|---|---|---|---|
 | biquad 1 block deck (bench/block.inc), schematic | 3 | 3.8 to 6.2 | 659 to 664 | sim psrr, 16 seeds |
 | biquad 1 block deck, extraction | 3 | 6.8 to 11.1 | 1,020 to 1,142 | sim psrr on the extraction, 16 seeds |
+| biquad 1 block deck, extraction | 3 | 9.67 | 1,064 | ringdown at tt in the CI run of bfbf3ca (`tclsh scripts/cpu.tcl` on its run folder), 100 periods |
 | whole circuit (bench/frontend.inc), schematic, trtol 7 | 10 | 115 | 6,696 | `signoff sim bench/long.toml cpu_whole --corner tt`, 5 to 7 other runs |
 | whole circuit, schematic, trtol 1 | 10 | 215 to 253 | 10,536 | sim power and tone at tt, 8 to 10 other runs |
 | whole circuit, extraction, trtol 1 | 10 | 235 | 10,459 | power in the CI run of 3ef6176 |
