@@ -10,6 +10,12 @@
 .include sources.inc
 .include nodeset.inc
 
+* The summing nodes have no DC path, as nothing ties them between slots, so
+* the operating point takes them from vcmi's level and the slots' switched
+* capacitors then set their common mode in the transient
+.ic v(xdut.xbq1.dsp)={vdd/4} v(xdut.xbq1.dsn)={vdd/4} v(xdut.xbq1.bsp)={vdd/4} v(xdut.xbq1.bsn)={vdd/4}
+.ic v(xdut.xbq2.dsp)={vdd/4} v(xdut.xbq2.dsn)={vdd/4} v(xdut.xbq2.bsp)={vdd/4} v(xdut.xbq2.bsn)={vdd/4}
+
 Xdut vdd 0 clk rst_n vinp vinn rectp rectn out_slot_0 out_slot_1 out_valid hunvox
 
 * next stage: the low-pass section's sampling capacitors and logic inputs

@@ -2,7 +2,7 @@
 * biquad.spice    Time-multiplexed biquads of equation 1a
 * ----------------------------------------------------------------------------
 * Each biquad holds two ota_fc with their cmfb_sc, one slot array per slot and
-* the rs switches that empty the shared nodes between slots. The D integrator
+* the rs switches that short each OTA's outputs between slots. The D integrator
 * (ota a, ota c) is undamped, so its offset alone sets the slot's DC output.
 * The estimated wiring across the slot arrays stays in both schematics. The
 * LVS netlist of the drawn biquad 1 leaves it out, and its extraction carries
@@ -24,12 +24,11 @@ Xbota  bsp bsn bop bon bcm vbp vbpc vbnc vbn vdd vss ota_fc
 Xbcmfb bop bon bcm vcmo vbn p1 p1b p2 p2b vdd vss cmfb_sc
 
 * slot gap reset
+* The summing nodes are left out of the reset. They end each window at the
+* OTA's own virtual ground, offset included, and a tie to vcmi would take
+* that offset times their capacitance from the next slot's integrator.
 Xdrso dop don rs rsb vdd vss sw_tg
-Xdrsp dsp vcmi rs vss sw_n
-Xdrsn dsn vcmi rs vss sw_n
 Xbrso bop bon rs rsb vdd vss sw_tg
-Xbrsp bsp vcmi rs vss sw_n
-Xbrsn bsn vcmi rs vss sw_n
 .ends
 
 * ----------------------------------------------------------------------------
