@@ -381,12 +381,15 @@ stopped at clock edges or let the rectifier latch change state within one
 step. The attempts are recorded in the project's notes on bench CPU time,
 clk_gen and whole-circuit convergence.
 
-Channel 1 moves by 1.24 to 1.33 times ota a's offset on the schematic,
-because the rs tie of the summing nodes to vcmi charges their capacitance
-by the offset in every window. Without the tie every slot moves by the
-offset within 1.4% on the schematic, but the whole circuit then finds no
-operating point, so the tie stays for now (project note on channel 1 in
-the topology check).
+The summing nodes are not tied to vcmi between slots, as the plan had
+them, because the tie charged their capacitance by the OTA's offset in
+every window and moved channel 1 by 1.24 to 1.33 times ota a's offset on
+the schematic. Without it a summing node carries the OTA's error voltage
+into the next slot, which sets the inter-slot memory (-69.3 dB at tt) and
+the overload case (-45.9 dB at twice full scale). The whole-circuit
+benches start the summing nodes at vcmi's level, since they have no DC
+path (project notes on channel 1 in the topology check and on the
+summing-node start).
 
 6. Verification cost
 ====================

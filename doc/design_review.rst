@@ -70,7 +70,9 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Costs margin
      - ota_fc settles to 0.1% in 4 us with channel 23's load and 3.75 uA of
        slew current per side
-     - settle at ss_cold
+     - ota_settle by ``signoff sim`` (3.57, 3.52 and 3.67 us at tt, ss_cold
+       and ff_hot). settle at ss_cold (``make long``) has not run to its
+       end: partly covered
    * - R5
      - StrongARM sigma of 3 mV gave 6.1 to 8.2 mV worst of 16 seeds against
        a 6 mV budget
@@ -83,18 +85,22 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Costs margin
      - C_int 12 pF per side for channel 12 and the zero-input slot, OTA
        sampled noise at most half the switch kT/C
-     - range row (model, not built yet)
+     - range and range_stretch rows (model, OTA noise from its .noise
+       estimate printed beside the figure)
    * - R7
      - A clipped channel 12 left 83 mV on a shared summing node, handing
        25 fC to channel 23 and pulling the node to -0.17 V
      - Costs margin
-     - rs shorts each OTA's outputs and ties its summing nodes to vcmi in
-       the slot gap. The tie charges the summing nodes' capacitance by the
-       OTA's offset in every window, which makes the offset gain depend on
-       U (channel 1 at 1.33 times the offset on the schematic, 2.4 times on
-       the extraction), and its removal waits on the whole circuit's
-       operating point (doc/notes/topology_channel1.md)
-     - memory (crosstalk_db, overload_db and summing_min_v)
+     - rs shorts each OTA's outputs in the slot gap. The planned tie of
+       the summing nodes to vcmi is left out, because it charged their
+       capacitance by the OTA's offset in every window and made the offset
+       gain depend on U (channel 1 at 1.33 times the offset on the
+       schematic, 2.4 times on the extraction). A summing node now carries
+       the OTA's error voltage of one slot into the next
+     - memory at tt (``make long``): crosstalk -69.3 dB, overload at twice
+       full scale -45.9 dB, least summing node 0.327 V
+       (doc/notes/summing_node_start.md). ss_cold and ff_hot have not run
+       on this design: partly covered
    * - R8
      - seq_clk rose with the fall of we, so two slots' capacitors could be
        in parallel for 0.5 ns

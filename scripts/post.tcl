@@ -85,7 +85,7 @@ proc post::checks {bench folder periods {parameters {}} {log run.log} {record ev
 
 namespace eval post {
     # periods of each bench's transient that hold a rising seq_clk
-    variable periods {tone 21 burst 41 power 8 memory 3 settle 4}
+    variable periods {tone 21 burst 41 power 6 memory 3 settle 4}
 }
 
 # Each slot's mean rectified amplitude over frames 1 to 4, beside the one
