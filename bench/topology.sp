@@ -6,8 +6,10 @@
 .include block.inc
 .include ../build/preset/topology.ic
 
-* four segments of seg periods: none, D-OTA offset, B-OTA offset, input step
-.param seg=48 offset=1m dc_volts=0.2 dc_at={3*seg*period + 0.5*period}
+* an unfitted lead-in of lead periods, then four segments of seg periods:
+* none, D-OTA offset, B-OTA offset, input step
+.param lead=48 seg=48 offset=1m dc_volts=0.2
+.param first={lead*period + 0.5*period} dc_at={first + 3*seg*period}
 
 * ----------------------------------------------------------------------------
 * Input offsets
@@ -34,15 +36,15 @@ Fmoved tail fold Vmoved 1
 Fplain fold tail Vplain 1
 .ends
 
-Vdos dos 0 PWL(0 0 {seg*period + 0.5*period} 0 {seg*period + 0.5*period + 10n} {offset}
-+ {2*seg*period + 0.5*period} {offset} {2*seg*period + 0.5*period + 10n} 0)
-Vbos bos 0 PWL(0 0 {2*seg*period + 0.5*period} 0 {2*seg*period + 0.5*period + 10n} {offset}
-+ {3*seg*period + 0.5*period} {offset} {3*seg*period + 0.5*period + 10n} 0)
+Vdos dos 0 PWL(0 0 {first + seg*period} 0 {first + seg*period + 10n} {offset}
++ {first + 2*seg*period} {offset} {first + 2*seg*period + 10n} 0)
+Vbos bos 0 PWL(0 0 {first + 2*seg*period} 0 {first + 2*seg*period + 10n} {offset}
++ {first + 3*seg*period} {offset} {first + 3*seg*period + 10n} 0)
 Xdos xdut.xbq1.dsp xdut.xbq1.xcore.xdota.foldn xdut.xbq1.xcore.xdota.tail dos input_offset
 Xbos xdut.xbq1.bsp xdut.xbq1.xcore.xbota.foldn xdut.xbq1.xcore.xbota.tail bos input_offset
 
-.save v(b1p) v(b1n)
-.tran 0.5u {4*seg*period + 0.5*period}
+.save v(b1p) v(b1n) v(xdut.xbq1.dsp) v(xdut.xbq1.dsn) v(xdut.xbq1.bsp) v(xdut.xbq1.bsn)
+.tran 0.5u {first + 4*seg*period}
 
 * ngspice -b runs the netlist's analysis again after the control section,
 * so the section ends with quit.
@@ -51,6 +53,11 @@ run
 rusage all
 let out = v(b1p) - v(b1n)
 wrdata topology.txt out
+
+* summing-node common modes, to show the lead-in settled
+let dcm = (v(xdut.xbq1.dsp) + v(xdut.xbq1.dsn))/2
+let bcm = (v(xdut.xbq1.bsp) + v(xdut.xbq1.bsn))/2
+wrdata topology_cm.txt dcm bcm
 quit 0
 .endc
 .end

@@ -17,16 +17,18 @@ namespace eval topology {
 }
 
 # Settling level of each of a slot's four segments: none, an offset on the
-# D integrator's OTA, one on the B integrator's OTA, and a DC input step
-proc topology::levels {data slot segment} {
+# D integrator's OTA, one on the B integrator's OTA, and a DC input step.
+# The first lead periods are the start-up and are not fitted.
+proc topology::levels {data slot segment lead} {
     variable start_s
     variable before_s
     set period [expr {1.0/$reference::master_hz}]
     set count [expr {$segment/$reference::slots}]
+    set skipped [expr {$lead/$reference::slots}]
     set parts {}
     foreach part {0 1 2 3} {
         lappend parts [wave::slot_samples [dict get $data time] [dict get $data out] \
-            $start_s $period $slot [expr {$part*$count}] $count $before_s]
+            $start_s $period $slot [expr {$skipped + $part*$count}] $count $before_s]
     }
     joint_levels $parts
 }
@@ -129,24 +131,42 @@ proc topology::judge {levels offset step} {
 # Bench use
 # ----------------------------------------------------------------------------
 
-# topology.tcl FILE SEGMENT OFFSET STEP: segments of SEGMENT master periods
+# topology.tcl FILE SEGMENT OFFSET STEP LEAD: a lead-in of LEAD master
+# periods, then four segments of SEGMENT
 proc topology::main {arguments} {
-    if {[llength $arguments] != 4} {
-        error "usage: topology.tcl FILE SEGMENT OFFSET STEP"
+    variable start_s
+    if {[llength $arguments] != 5} {
+        error "usage: topology.tcl FILE SEGMENT OFFSET STEP LEAD"
     }
-    lassign $arguments path segment offset step
+    lassign $arguments path segment offset step lead
     foreach value [list $segment $offset $step] {
         if {![string is double -strict $value] || $value <= 0} {
             error "'$value' is no positive number"
         }
     }
-    if {$segment % $reference::slots != 0} {
-        error "a segment of $segment periods holds unequal slot counts"
+    if {![string is integer -strict $lead] || $lead < 0} {
+        error "a lead-in of '$lead' periods is no count"
+    }
+    foreach {name value} [list segment $segment "lead-in" $lead] {
+        if {$value % $reference::slots != 0} {
+            error "a $name of $value periods holds unequal slot counts"
+        }
     }
     set data [wave::read $path {out}]
+
+    # The record must end with the last segment, so that a lead-in or
+    # segment length other than the deck's cannot shift the segments.
+    set period [expr {1.0/$reference::master_hz}]
+    set expected [expr {$start_s + ($lead + 4*$segment)*$period}]
+    set end [lindex [dict get $data time] end]
+    if {abs($end - $expected) > 0.5*$period} {
+        error [format "the record ends at %.2f us, but a lead-in of %d and segments of %s periods end at %.2f us" \
+            [expr {1e6*$end}] $lead $segment [expr {1e6*$expected}]]
+    }
+
     set levels {}
     foreach slot {0 1 2 3} {
-        lappend levels [levels $data $slot $segment]
+        lappend levels [levels $data $slot $segment $lead]
     }
     lassign [judge $levels $offset $step] lines failures
     puts [join $lines \n]

@@ -62,18 +62,24 @@ test short-levels {a slot with three levels fails} -body {
 } -returnCodes error -match glob -result {*3 levels*}
 
 # A waveform whose sample in every period is a slot's ring about its level
-# in that segment, held for the whole period
-proc ring_file {name levels segment} {
+# in that segment, held for the whole period. The lead-in rings about a
+# level far from the first segment's, as a start-up would.
+proc ring_file {name levels segment {lead 0}} {
     set period [expr {1.0/$reference::master_hz}]
     set count [expr {$segment/4}]
     set lines {}
-    set total [expr {4*$segment}]
+    set total [expr {$lead + 4*$segment}]
     for {set n 0} {$n < $total} {incr n} {
         set slot [expr {$n % 4}]
-        set m [expr {$n/4}]
-        set part [expr {$m/$count}]
-        set k [expr {$m % $count}]
-        set level [lindex $levels $slot $part]
+        if {$n < $lead} {
+            set level 0.05
+            set k [expr {$n/4}]
+        } else {
+            set m [expr {($n - $lead)/4}]
+            set part [expr {$m/$count}]
+            set k [expr {$m % $count}]
+            set level [lindex $levels $slot $part]
+        }
         set value [expr {$level + 0.01*0.9**$k*cos(0.79*$k + $slot)}]
         foreach fraction {0.0 0.999} {
             set t [expr {$topology::start_s + ($n + $fraction)*$period}]
@@ -83,37 +89,86 @@ proc ring_file {name levels segment} {
     makeFile [join $lines \n] $name
 }
 
+set script [file join [file dirname [info script]] .. topology.tcl]
+
 test main-known {a recorded ring about known levels gives every shift} -setup {
     set path [ring_file ring.txt [levels {-1e-3 -1e-3 -1e-3 -1e-3}] 24]
 } -body {
-    set printed [exec tclsh [file join [file dirname [info script]] .. topology.tcl] $path 24 1e-3 0.2]
+    set printed [exec tclsh $script $path 24 1e-3 0.2 0]
     regexp {slot2_d_ota_shift_mv = (\S+)} $printed -> shift
     list $shift [regexp {topology_failures = 0} $printed]
 } -cleanup {
     removeFile ring.txt
 } -result {-1.0000 1}
 
-test main-fails {the bench call exits non-zero on a failed check} -setup {
-    set path [ring_file ring.txt [levels {-2e-3 -2e-3 -2e-3 -2e-3}] 24]
+test lead-known {a lead-in that is skipped leaves every shift exact} -setup {
+    set path [ring_file ring.txt [levels {-1e-3 -1.2e-3 -1e-3 -0.9e-3}] 24 16]
 } -body {
-    catch {exec tclsh [file join [file dirname [info script]] .. topology.tcl] $path 24 1e-3 0.2} printed
+    catch {exec tclsh $script $path 24 1e-3 0.2 16} printed
+    regexp {slot1_d_ota_shift_mv = (\S+)} $printed -> second
+    regexp {slot3_d_ota_shift_mv = (\S+)} $printed -> last
+    list $second $last [regexp {topology_failures = 1} $printed]
+} -cleanup {
+    removeFile ring.txt
+} -result {-1.2000 -0.9000 1}
+
+test lead-short {a lead-in count below the record's fails} -setup {
+    set path [ring_file ring.txt [levels {-1e-3 -1e-3 -1e-3 -1e-3}] 24 16]
+} -body {
+    topology::main [list $path 24 1e-3 0.2 8]
+} -cleanup {
+    removeFile ring.txt
+} -returnCodes error -match glob -result {*record ends*}
+
+test lead-long {a lead-in count above the record's fails} -setup {
+    set path [ring_file ring.txt [levels {-1e-3 -1e-3 -1e-3 -1e-3}] 24 16]
+} -body {
+    topology::main [list $path 24 1e-3 0.2 24]
+} -cleanup {
+    removeFile ring.txt
+} -returnCodes error -match glob -result {*record ends*}
+
+test lead-missing {a call without the lead-in fails} -setup {
+    set path [ring_file ring.txt [levels {-1e-3 -1e-3 -1e-3 -1e-3}] 24 16]
+} -body {
+    topology::main [list $path 24 1e-3 0.2]
+} -cleanup {
+    removeFile ring.txt
+} -returnCodes error -match glob -result {usage:*}
+
+test lead-uneven {a lead-in that does not split into frames fails} -body {
+    topology::main [list /nonexistent/topology.txt 24 1e-3 0.2 6]
+} -returnCodes error -match glob -result {*lead-in of 6 periods holds unequal*}
+
+test lead-garbled {a lead-in that is no count fails} -body {
+    topology::main [list /nonexistent/topology.txt 24 1e-3 0.2 4.5]
+} -returnCodes error -match glob -result {*no count*}
+
+test lead-negative {a negative lead-in fails} -body {
+    topology::main [list /nonexistent/topology.txt 24 1e-3 0.2 -4]
+} -returnCodes error -match glob -result {*no count*}
+
+test main-fails {the bench call exits non-zero on a failed check} -setup {
+    set path [ring_file ring.txt [levels {-2e-3 -2e-3 -2e-3 -2e-3}] 24 16]
+} -body {
+    catch {exec tclsh $script $path 24 1e-3 0.2 16} printed
     regexp {topology_failures = 4} $printed
 } -cleanup {
     removeFile ring.txt
 } -result 1
 
 test uneven-segment {a segment that does not split into frames fails} -body {
-    topology::main [list /nonexistent/topology.txt 22 1e-3 0.2]
+    topology::main [list /nonexistent/topology.txt 22 1e-3 0.2 0]
 } -returnCodes error -match glob -result {*unequal*}
 
 test missing-file {a missing waveform fails} -body {
-    topology::main [list /nonexistent/topology.txt 24 1e-3 0.2]
+    topology::main [list /nonexistent/topology.txt 24 1e-3 0.2 0]
 } -returnCodes error -match glob -result {no waveform file*}
 
 test garbled-file {a waveform with a broken line fails} -setup {
     set path [makeFile "0 0.1\n1e-6 0.1.2\n" garbled.txt]
 } -body {
-    topology::main [list $path 24 1e-3 0.2]
+    topology::main [list $path 24 1e-3 0.2 0]
 } -cleanup {
     removeFile garbled.txt
 } -returnCodes error -match glob -result {*no number*}
