@@ -39,15 +39,15 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Blocks the product
      - J, A and F load the output OTA (ota b, ota d) with B, U alone loads
        the D integrator (ota a, ota c)
-     - ``make topology`` (DC step and offset checks on transistors, written
-       and not run yet, about 96 master periods), the whole-circuit settle
-       run at tt (channel 12 and 23 updates match equation 1a), scripts test
-       ``zero-at-dc``, the agreement row (not built yet). Channel 1's
-       excess offset gain comes from the rs tie of the summing nodes.
-       Without the tie, analysis copies of the topology deck give no
-       failure on the schematic at every corner and on the extraction at
-       tt, but the whole circuit then finds no operating point, so the tie
-       stays (doc/notes/topology_channel1.md): uncovered
+     - ``make topology`` (DC step and offset checks on the extracted
+       biquad 1, a 48-period lead-in and 192 fitted master periods), the
+       whole-circuit settle run at tt (channel 12 and 23 updates match
+       equation 1a), scripts test ``zero-at-dc``, the agreement row. The rs
+       tie of the summing nodes, which raised channel 1's offset gain, is
+       removed. The bench gives no failure at ss_cold, but one at tt and
+       three at ff_hot, all on channel 1, whose samples scatter about the
+       fit by 11 and 67 uV rms there (doc/notes/topology_channel1.md):
+       uncovered, listed in signoff/pending
    * - R2
      - From rest channel 12 needs about 400 master periods to settle, so
        tone and burst measured onset ringing

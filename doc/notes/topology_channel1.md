@@ -17,9 +17,7 @@ Every slot gives the same C_s within 2%, the added 0.4 pF appears exactly, and w
 
 ## 2. Fix
 
-The fix below was run on the block deck and in the sign-off benches of biquad 1, but it is not in the product yet, because the whole circuit then finds no operating point (section 6).
-
-The ties of all four summing nodes to vcmi were removed from biquad_core, for both biquads. The short of each OTA's outputs remains, so every window still opens from a zero differential output, which bounds the slot-change step. The summing nodes now carry into the next window only their settling error, the output over the OTA's gain. At full scale (0.3 V per side and 61 dB) that is about 0.27 mV, which on the extraction's 2.1 pF and channel 23's 6 pF integrators is about -70 dB of memory against the -40 dB limit. What is lost is the clean-up of a clipped integrator's summing node, which bears on memory.overload_db (a printed figure with no limit). The per-slot charge that the ties' switches injected when rs fell is gone too, which changes the per-slot error charges of the offset row.
+The ties of all four summing nodes to vcmi are removed from biquad_core, for both biquads, and the drawn and extracted biquad 1 no longer holds them. The short of each OTA's outputs remains, so every window still opens from a zero differential output, which bounds the slot-change step. The summing nodes now carry into the next window only their settling error, the output over the OTA's gain. At full scale (0.3 V per side and 61 dB) that is about 0.27 mV, which on the extraction's 2.1 pF and channel 23's 6 pF integrators is about -70 dB of memory against the -40 dB limit. What is lost is the clean-up of a clipped integrator's summing node, which bears on memory.overload_db (a printed figure with no limit). The per-slot charge that the ties' switches injected when rs fell is gone too, which changes the per-slot error charges of the offset row.
 
 Ota b's ties were removed as well because the same charge, taken from B at the start of each window, leaves the output sampled at the end of p2 off by C_s/B times ota b's offset (section 4). Biquad 1 loses four sw_n devices (702 devices in 80 tracks, 5651.3 by 260.8 um). LVS matches, and DRC shows only the recommended MIM.gR area rule, which is open as before (signoff run signoff/biquad1.toml --only drc,lvs).
 
@@ -57,9 +55,9 @@ At ff_hot on the extraction with 24 periods a segment, channels 12, 23 and the z
 
 ## 5. The topology bench on the extraction
 
-The runs of this section were made on the design without the summing-node ties, which the product does not carry yet (section 6). The topology bench once took its offsets from a copy of the biquad core that it defined ahead of the product's own. Biquad 1's extraction is flat, so in `make topology` that copy was never instantiated and the offset segments applied nothing. A flat netlist also leaves no place for a source in series with an input gate, so the bench now applies each offset as the change in current that it would cause in the OTA's positive input device. Two copies of that device (64/1 um) take the drain (foldn), source and body (tail) voltages of the real one through voltage followers. One copy has its gate at the summing node (dsp or bsp) and the other 1 mV lower, and the difference of their currents is added from tail to foldn. With no offset the two copies carry the same current, so nothing is added. The nets are reached by their schematic names, which the extraction keeps, so the same lines serve the schematic. A copy of the deck with one-period segments, run at tt with --schematic, added 0.1151 uA to ota a in its offset segment and nothing to ota b, and the reverse in the next segment. The same copy on the extraction added 0.1151 uA to ota a. The copies reproduce the channel current only. The gate charge of the real device still follows the summing node, which without the reset tie gives a constant charge and no per-period error. Each segment is 48 master periods long, as the post is told in bench/long.toml.
+The runs of this section were made on the design without the summing-node ties, as the product now is. The topology bench once took its offsets from a copy of the biquad core that it defined ahead of the product's own. Biquad 1's extraction is flat, so in `make topology` that copy was never instantiated and the offset segments applied nothing. A flat netlist also leaves no place for a source in series with an input gate, so the bench now applies each offset as the change in current that it would cause in the OTA's positive input device. Two copies of that device (64/1 um) take the drain (foldn), source and body (tail) voltages of the real one through voltage followers. One copy has its gate at the summing node (dsp or bsp) and the other 1 mV lower, and the difference of their currents is added from tail to foldn. With no offset the two copies carry the same current, so nothing is added. The nets are reached by their schematic names, which the extraction keeps, so the same lines serve the schematic. A copy of the deck with one-period segments, run at tt with --schematic, added 0.1151 uA to ota a in its offset segment and nothing to ota b, and the reverse in the next segment. The same copy on the extraction added 0.1151 uA to ota a. The copies reproduce the channel current only. The gate charge of the real device still follows the summing node, which without the reset tie gives a constant charge and no per-period error. Each segment is 48 master periods long, as the post is told in bench/long.toml.
 
-The following table gives the bench's figures on the extraction (ngspice, one thread, with other runs sharing the cores) next to the analysis copy with sources in series with the gates (section 4, 48 periods a segment).
+The following table gives the bench's figures on the extraction, with the first segment starting at time zero (ngspice, one thread, with other runs sharing the cores), next to the analysis copy with sources in series with the gates (section 4, 48 periods a segment).
 
 | Corner | Offset applied as | Ota a, channels 1, 12, 23, zero (mV) | Spread (mV) | Ota b, largest (mV) | Step, largest (mV) | Failures | CPU s per period |
 |---|---|---|---|---|---|---|---|
@@ -71,11 +69,38 @@ The tt row was made by `make topology` (signoff sim bench/long.toml topology --c
 
 Channel 1's samples leave residuals of 11.2 uV rms (24 uV at most) about the joint fit, against 0.8 to 1.9 uV for the other slots, and they are as large in the first segment as in the last. A refit of the same samples without the first 4 or 8 samples of the first segment moved channel 1's ota a shift to -1.129 and -1.107 mV and left the residuals at 11 uV, so a settled start alone would not resolve it. In the last 3 us of its window channel 1's output still moves by about 1 uV every 0.5 us, where channel 12's moves by 0.06 uV, which suggests that its sample still carries part of what the slot before it left on the OTA. Because channel 1 moves only 1.6% of the distance per sample, such an error is magnified in its fitted level, which moved by 0.21 mV between the refits above. Sampling channel 1 later in its window or fitting more samples would tighten the figure.
 
-At ss_cold channel 1 fails on its ota a shift (20.5% from the offset against the 20% allowed) and on the spread. Its samples there fit within 1.19 uV rms, so the fit is resolved, but all three of its shifts carry about the same extra -0.19 to -0.28 mV (-0.2045 on ota a, -0.1935 on ota b, -0.275 on the step). Every shift is taken from the first segment's level, so this common term points to that level. Measured against the ota b segment instead, where ota b's own offset moved no slot by more than 0.0183 mV in the series-source runs of section 4, channel 1's ota a shift is -1.011 mV at ss_cold and -1.006 mV at tt, in line with the other slots. In the first segment channel 1 still rings from the start (its samples go from -0.006 to -0.067 mV and back to +0.030 mV at ss_cold), and its fitted level is an extrapolation of that ring. The remaining step is a start that has settled, an unfitted lead-in ahead of the first segment, which needs the post to skip those periods. ff_hot was not run with this bench.
+At ss_cold channel 1 fails on its ota a shift (20.5% from the offset against the 20% allowed) and on the spread. Its samples there fit within 1.19 uV rms, so the fit is resolved, but all three of its shifts carry about the same extra -0.19 to -0.28 mV (-0.2045 on ota a, -0.1935 on ota b, -0.275 on the step). Every shift is taken from the first segment's level, so this common term points to that level. Measured against the ota b segment instead, where ota b's own offset moved no slot by more than 0.0183 mV in the series-source runs of section 4, channel 1's ota a shift is -1.011 mV at ss_cold and -1.006 mV at tt, in line with the other slots. In the first segment channel 1 still rings from the start (its samples go from -0.006 to -0.067 mV and back to +0.030 mV at ss_cold), and its fitted level is an extrapolation of that ring. Section 6 gives the runs with a settled start.
 
-## 6. Whole circuit
+## 6. Settled start
 
-With the ties removed, the memory bench at tt (signoff sim bench/long.toml memory --corner tt) found no operating point: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed. Without the ties the summing nodes have no DC path but the switches' leakage and ngspice's rshunt, so the operating point of each integrator is left undefined. A copy of that deck with an initial condition of vcmi on the eight summing nodes converged by dynamic gmin stepping and ran its first 0.3 us. No whole-circuit bench has run to its end without the ties.
+The bench now runs a lead-in of 48 master periods with no offset ahead of its four segments, 240.5 periods in all, and the post is given the lead-in (the last argument in bench/long.toml) and fits no sample in it. The post fails a record that does not end where the lead-in and the segments end, so a lead-in count other than the deck's cannot shift the segments.
+
+The lead-in covers the start of the summing nodes. The preset starts them at 0.3 V, and with no tie their common mode then moves to the level that the slots' switched capacitors set (279.9 mV at ss_cold, 313.3 mV at tt and 356.5 mV for ota a at ff_hot) with a time constant of about 7 master periods. It lies within 0.1 mV of that level after 40 periods and within 0.04 mV after 48 at every corner (the deck's topology_cm.txt). A fit over the start therefore met a drift that the second-order ring of the fit does not hold.
+
+The following table gives the bench's figures on the extraction, run by `signoff sim bench/long.toml topology --corner CORNER -j 1 --out build/runs/topo_CORNER`, whose post is scripts/topology.tcl with 48-period segments and the 48-period lead-in. Each run shared the eight cores with four to five other runs. The rms residual is that of channel 1's samples about the post's joint fit, taken from the run's topology.txt, and the CPU time is ngspice's transient analysis time over the 240.5 periods.
+
+| Corner | Ota a, channels 1, 12, 23, zero (mV) | Spread (mV) | Ota b, largest (mV) | Step, largest (mV) | Channel 1 residual, rms and largest (uV) | Failures | CPU s per period |
+|---|---|---|---|---|---|---|---|
+| ss_cold | -1.0469, -1.0108, -1.0087, -1.0105 | 0.0382 | 0.0151 | 0.0263 | 0.62, 2.67 | 0 | 5.17 |
+| tt | -0.8114, -1.0115, -1.0100, -1.0118 | 0.2004 | 0.1170 | 0.9909 | 11.16, 27.86 | 1 | 6.68 |
+| ff_hot | -1.7406, -1.0181, -1.0137, -1.0162 | 0.7269 | 0.1103 | 15.785 | 67.10, 158.21 | 3 | 10.17 |
+
+At ss_cold the settled start removes both failures of section 5, and every slot moves by minus the offset within 4.7%. Channels 12 and 23 and the zero-input slot move by -1.009 to -1.018 mV at every corner, with residuals of 0.7 to 5.9 uV. At tt channel 1 fails on the spread (0.1 mV allowed), and at ff_hot on its ota a shift, on its step shift (5.71 mV allowed) and on the spread. Its fitted ring there (c1 = 1.909, c2 = -0.931) is also off equation 1a's (1.948, -0.964), which ss_cold matches within 0.0003.
+
+Channel 1's residuals grow with temperature (0.62, 11.2 and 67 uV at -20, 27 and 85 C), so its samples carry a term that the ring of equation 1a does not hold. At ss_cold its output is flat to 0.3 uV over the last 8 us of every window. At ff_hot it moves there by 10 to 60 uV, differently in every period. In the same run the zero-input slot ends every window with the same tail (4.9 uV falling to 0.6 uV), while channels 12 and 23, which sample the input, end theirs with tails that differ from period to period by up to 25 uV. Because channel 1 turns so little per sample (1 - c1 - c2 = 0.016), such a term is magnified about 60 times in its fitted level.
+
+The following attempts were made on the recorded runs and on one analysis copy, and none resolves channel 1 at ff_hot.
+
+| Attempt | Corner | Channel 1, ota a (mV) | Channel 1, step (mV) | Spread (mV) | Failures |
+|---|---|---|---|---|---|
+| sample 0.1 us before the window's end instead of 0.5 us (refit of the ff_hot record) | ff_hot | -1.7288 | 16.311 | 0.7149 | 3 |
+| sample 1, 2 or 3 us before the end (same record) | ff_hot | -1.7457, -1.6805, -1.5896 | 14.748, 12.136, 10.020 | 0.7322, 0.6674, 0.5764 | 3 |
+
+Adding the other slots' changes between samples to the fit lowered channel 1's rms residual only from 11.16 to 10.09 uV at tt and from 67.10 to 65.00 uV at ff_hot, so the term is not a linear crosstalk from the other slots. A copy of the ff_hot run deck with reltol 1e-4 and chgtol 1e-14 in place of the block deck's 5e-4 and 1e-12, stopped after 24.5 periods (plain ngspice, one thread, 20.7 CPU s per period), gave the same wander of channel 1 in its windows (tens of uV in the last 10 us) and jumps between its samples of the same size, so the solver's tolerances do not set it. The cause is not found yet. Longer segments would narrow the fit only as the square root of their length, so the spread at ff_hot (0.73 mV against 0.1 mV) would call for about 50 times as many samples.
+
+## 7. Whole circuit
+
+Without the ties the summing nodes have no DC path but the switches' leakage and ngspice's rshunt, so the operating point leaves their level undefined. On the design without the ties the memory bench at tt (signoff sim bench/long.toml memory --corner tt) found no operating point: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed. A copy of that deck with an initial condition of vcmi on the eight summing nodes converged by dynamic gmin stepping and ran its first 0.3 us. The whole-circuit benches (bench/frontend.inc) therefore start the eight summing nodes at vcmi's level by initial conditions. In the block deck the preset starts the summing-side plates of every slot array at 0.3 V, and the operating point of the topology runs put biquad 1's four summing nodes there as well. Whole-circuit runs of the present design are not reported in this note.
 
 A CI run of the design without the ties (commit 52ecf9b) was stopped before its power bench. The rows that had ended gave the figures in the following table, against those of the design with the ties (CI run of 3674b8a).
 
@@ -84,5 +109,3 @@ A CI run of the design without the ties (commit 52ecf9b) was stopped before its 
 | offset, worst of 16 seeds | 0.962 mV | 0.202 mV |
 | psrr, worst seed | 49.92 dB (16 seeds) | 50.73 dB (11 seeds ended) |
 | resonance at tt and ss_cold | 0.0851 and 0.0790 % | 0.0850 and 0.0789 % |
-
-The ties therefore stay in spice/biquad.spice until the whole-circuit benches start from a defined summing-node level and run to their end without them.
