@@ -165,7 +165,7 @@ mismatch seeds. The runs are listed in section 5.1.
      - Run
    * - Difference offset
      - 6 mV
-     - 0.962 mV
+     - 0.202 mV
      - 
      - 
      - model
@@ -174,23 +174,23 @@ mismatch seeds. The runs are listed in section 5.1.
      - 2 %
      - 0.085 %
      - 0.079 %
-     - 0.116 %
+     - 0.115 %
      - extracted
      - CI
    * - Supply rejection
      - 36 dB
-     - 49.92 dB
+     - 50.73 dB
      - 
      - 
      - extracted
      - CI
    * - Inter-slot memory
      - -40 dB
-     - -102.4 dB
-     - no figure (time-out)
-     - -107.4 dB
+     - -69.3 dB
+     - not run
+     - not run
      - extracted
-     - CI of 3ef6176
+     - long memory
    * - Rectifier threshold
      - 12 mV
      - 2.625 mV
@@ -207,21 +207,21 @@ mismatch seeds. The runs are listed in section 5.1.
      - CI
    * - Power
      - 250 uW
-     - 118.67 uW
+     - 118.62 uW
      - 
      - 
      - extracted
      - CI
    * - Switch settling
      - 6 us
-     - not met (1.1 % off equation 1a)
-     - no figure (time-out)
-     - no figure (time-out)
+     - not met (1.2 % off equation 1a)
+     - not run
+     - not run
      - extracted
-     - CI of 3ef6176
+     - long settle
    * - Function, typical
      - 20 dB
-     - 44.422 dB
+     - 44.700 dB
      - 
      - 
      - extracted
@@ -316,14 +316,14 @@ The runs named in the table are given in the following table.
    * - Run
      - Command
    * - CI
-     - ``bash .ci/run`` in a clean clone of commit bfbf3ca, figures from
+     - ``bash .ci/run`` in a clean clone of commit 0031ab2, figures from
        the run folders of build/signoff/hunvox
    * - CI of 3ef6176
-     - the same on an earlier commit with the same circuit, whose CI still
-       held the tone, memory and settle benches
+     - the same on an earlier commit, with the summing-node ties and the
+       tone, memory and settle benches still in CI
    * - long NAME
-     - ``signoff sim bench/long.toml NAME --corner tt`` on commit 3674b8a,
-       the same circuit
+     - ``signoff sim bench/long.toml NAME --corner tt -j 1`` on commit
+       2faee94, the same circuit
    * - biquad1
      - ``signoff run signoff/biquad1.toml``, on biquad 1's extraction
    * - sim NAME
@@ -446,6 +446,16 @@ machine's eight cores.
      - 10
      - 292
      - 10,752
+     - long tone on commit 3674b8a, 21 periods
+   * - Whole circuit, extraction, trtol 1, no summing-node tie
+     - 10
+     - 220
+     - 10,290
+     - power in CI, 6 periods
+   * - Whole circuit, extraction, trtol 1, no summing-node tie
+     - 10
+     - 232
+     - 10,740
      - long tone, 21 periods
 
 7. Changes from the 1993 design
@@ -505,7 +515,7 @@ Biquad 1's core is drawn by a KLayout Python script with the kit's PCells as
 one row of regions, each a device row under a channel of Metal4 tracks under
 its capacitors. Each slot's B and D units and its A and U units are
 common-centroid columns with dummies at the array edges, and the OTA input
-pairs are interdigitated. The cell is 5,683 by 261 um. It passes every
+pairs are interdigitated. The cell is 5,651 by 261 um. It passes every
 required rule of the kit's DRC and matches its schematic in LVS (706
 transistor fingers, 64 ports). The kit's recommended MIM density rule for a
 whole chip is exceeded, because the core holds 395,198 um2 of MIM.

@@ -33,20 +33,20 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 Biquad 1's core is drawn, passes DRC (every required rule) and LVS in signoff/biquad1.toml, and its extraction is the biquad 1 of every bench in signoff/hunvox.toml, the whole circuit included. Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`, and datasheet figures are in doc/datasheet.rst.
 
-In the following table "CI" is `bash .ci/run` in a clean clone of commit bfbf3ca (section 2.3) with an empty HOME (figures from the run folders of build/signoff/hunvox), "CI of 3ef6176" is the same on an earlier commit with the same circuit, whose whole-circuit benches still ran in CI, "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER`) on commit 3674b8a, again the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
+In the following table "CI" is `bash .ci/run` in a clean clone of commit 0031ab2 (section 2.3) with an empty HOME (figures from the run folders of build/signoff/hunvox), "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER -j 1`) on commit 2faee94, the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| offset | <= 6 mV | 0.962 mV | | | model, error charges from the extracted biquad 1 | CI |
-| resonance | <= 2 % | 0.085 % | 0.079 % | 0.116 % | extracted biquad 1, block deck | CI |
-| psrr | >= 36 dB | 49.92 dB | | | extracted biquad 1, block deck | CI |
-| memory | <= -40 dB | -102.4 dB; the overload run at twice full scale passed its checks | no figure: time-out in CI of 3ef6176, and the long run was stopped in its second level | -107.4 dB | extracted biquad 1, whole circuit | CI of 3ef6176; long at ss_cold |
+| offset | <= 6 mV | 0.202 mV | | | model, error charges from the extracted biquad 1 | CI |
+| resonance | <= 2 % | 0.085 % | 0.079 % | 0.115 % | extracted biquad 1, block deck | CI |
+| psrr | >= 36 dB | 50.73 dB | | | extracted biquad 1, block deck | CI |
+| memory | <= -40 dB | -69.341 dB; overload at twice full scale -45.935 dB | not run on this design | not run on this design | extracted biquad 1, whole circuit | long |
 | threshold | <= 12 mV | 2.625 mV | | | schematic | CI |
 | range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
-| power | <= 250 uW | 118.67 uW | | | extracted biquad 1, whole circuit | CI |
-| settling | <= 6 us | not met: ota b, ota c and F1 end 1.1% off equation 1a (limit 1%) | no figure: time-out at 45 min | no figure: time-out at 45 min | extracted biquad 1, whole circuit | CI of 3ef6176 |
-| function_typical | >= 20 dB | 44.422 dB, run check passed | | | extracted biquad 1, whole circuit | long |
+| power | <= 250 uW | 118.62 uW | | | extracted biquad 1, whole circuit | CI |
+| settling | <= 6 us | not met: every node settles in 5.59 us, but ota b, ota c and F1 end 1.2% off equation 1a (limit 1%) | not run on this design | not run on this design | extracted biquad 1, whole circuit | long |
+| function_typical | >= 20 dB | 44.700 dB, run check passed | | | extracted biquad 1, whole circuit | long |
 | function | <= 5 % | not run | | | whole circuit | burst stands in bench/long.toml |
 | agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | model against the block deck | CI |
 | stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI |
@@ -70,21 +70,25 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | biquad 1 block deck (bench/block.inc), schematic | 3 | 3.8 to 6.2 | 659 to 664 | sim psrr, 16 seeds |
 | biquad 1 block deck, extraction | 3 | 6.8 to 11.1 | 1,020 to 1,142 | sim psrr on the extraction, 16 seeds |
 | biquad 1 block deck, extraction | 3 | 9.67 | 1,064 | ringdown at tt in the CI run of bfbf3ca (`tclsh scripts/cpu.tcl` on its run folder), 100 periods |
+| biquad 1 block deck, extraction, no summing-node tie | 3 | 8.86 to 16.4 | 768 to 1,702 | ringdown at ss_cold, tt and ff_hot in the CI run of 0031ab2 (`tclsh scripts/cpu.tcl`), 100 periods, 8 to 12 runs on the eight cores |
 | whole circuit (bench/frontend.inc), schematic, trtol 7 | 10 | 115 | 6,696 | `signoff sim bench/long.toml cpu_whole --corner tt`, 5 to 7 other runs |
 | whole circuit, schematic, trtol 1 | 10 | 215 to 253 | 10,536 | sim power and tone at tt, 8 to 10 other runs |
 | whole circuit, extraction, trtol 1 | 10 | 235 | 10,459 | power in the CI run of 3ef6176 |
 | whole circuit, extraction, trtol 1 | 10 | 191 | 10,459 | power in the CI run of bfbf3ca, one or two other runs |
+| whole circuit, extraction, trtol 1, no summing-node tie | 10 | 220 | 10,290 | power in the CI run of 0031ab2, 6 periods |
 | whole circuit, extraction, trtol 1 | 10 | 205.8 | 10,171 | `signoff sim bench/long.toml cpu_whole --corner tt -j 1`, 4 periods |
 | whole circuit, extraction, trtol 1 | 10 | 292 | 10,752 | long tone, 21 periods |
+| whole circuit, extraction, trtol 1, no summing-node tie | 10 | 199 | 10,290 | `signoff sim signoff/hunvox.toml power --corner tt -j 1`, 6 periods, 4 to 6 other runs |
+| whole circuit, extraction, trtol 1, no summing-node tie | 10 | 232 | 10,740 | long tone, 21 periods, 4 to 6 other runs |
 | whole circuit with clk_gen replaced by timed sources (analysis copy) | 10 | 129.9 | 6,186 | copy of the cpu_whole deck, 4 periods |
 
-The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). Even with clk_gen replaced by ideal timed sources a period costs about 130 CPU s, so no redesign of the timing section reaches the budget (doc/notes/clk_gen.md, section 4). The rows on the whole circuit that take more than one bench of eight periods therefore run by `make long` and not in CI: tone, memory, settle and burst. Power stays in CI. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s.
+The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). Even with clk_gen replaced by ideal timed sources a period costs about 130 CPU s, so no redesign of the timing section reaches the budget (doc/notes/clk_gen.md, section 4). The rows on the whole circuit that take more than one bench of six periods therefore run by `make long` and not in CI: tone, memory, settle and burst. Power stays in CI, over the frame from the third of six periods, which a run of eight periods put within 0.04% of its second frame. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s.
 
 The CI run of commit 3674b8a, the first with tone, memory and settle out of CI, took 7,138 s from clone to verdict, with four to eight other simulations sharing the eight cores for most of it. Its hunvox configuration ended SIGNOFF OPEN (15 of 19 rows passed, the other four on the pending list) and biquad1 SIGNOFF OPEN (MIM.gR and the schematic judgement of the resonance row). Its critical path was the power bench, which starts after the offset, resonance, psrr and threshold rows and ran 46 minutes, followed by 17.5 minutes of planted faults. Biquad 1's own configuration now runs its resonance row at tt alone, because the hunvox configuration runs the same deck on the same extraction at all three corners. The run of commit bfbf3ca is given in section 2.3. Both are far beyond the specification's aim of 30 minutes.
 
 ### 2.2 Layout
 
-Biquad 1's core is drawn by layout/biquad1.py with the kit's PCells as one row of regions, each a device row under a channel of Metal4 tracks under its capacitors. Each slot's B and D units and its A and U units are common-centroid columns with dummies at the array edges, the OTA pairs are interdigitated in ABBA order, and every differential pair of tracks runs between two shields tied to vss. The cell is 5,683 by 261 um. The picture below shows it cut into four strips.
+Biquad 1's core is drawn by layout/biquad1.py with the kit's PCells as one row of regions, each a device row under a channel of Metal4 tracks under its capacitors. Each slot's B and D units and its A and U units are common-centroid columns with dummies at the array edges, the OTA pairs are interdigitated in ABBA order, and every differential pair of tracks runs between two shields tied to vss. The cell is 5,651 by 261 um. The picture below shows it cut into four strips.
 
 ![Biquad 1's core, in four strips from left to right](doc/img/biquad1_layout.png)
 

@@ -33,6 +33,7 @@ The figures below were made by the commands named in the table. The layout gaine
 | DRC | every rule of the kit's deck passes but the recommended MIM.gR (section 5) | `signoff run signoff/biquad1.toml --only drc` |
 | LVS | 706 devices and 64 ports match | `signoff run signoff/biquad1.toml --only drc,lvs` |
 | Size | 5,683.0 by 260.8 um, 1.482 mm2 | same, figure biquad1.area_um2 |
+| Size without the summing-node ties (four sw_n fewer) | 702 devices, 5,651.3 by 260.8 um, 1.474 mm2 | `signoff run signoff/biquad1.toml` in the CI run of commit 0031ab2, figure biquad1.area_um2 |
 | Channel | 80 tracks, shields included | `make layout` |
 | Magic extraction | 47.9 s wall (45.1 s CPU) for 580 MIM units and 706 transistors, on the layout before the shields | `magic -dnull -noconsole` on the extract.tcl that signoff writes, timed with `time` |
 | Magic extraction, final layout | 43.8 s wall, with DRC running beside it | `signoff run signoff/biquad1.toml -j 2`, from the times of extract.log.cmd and flat.spice in its cells folder |
