@@ -44,7 +44,10 @@ Xdos xdut.xbq1.dsp xdut.xbq1.xcore.xdota.foldn xdut.xbq1.xcore.xdota.tail dos in
 Xbos xdut.xbq1.bsp xdut.xbq1.xcore.xbota.foldn xdut.xbq1.xcore.xbota.tail bos input_offset
 
 .save v(b1p) v(b1n) v(xdut.xbq1.dsp) v(xdut.xbq1.dsn) v(xdut.xbq1.bsp) v(xdut.xbq1.bsn)
-.tran 0.5u {first + 4*seg*period}
+* Maximum step 0.1 us: at the block deck's 0.5 us, channel 1's output
+* wandered by tens of uV late in its windows at ff_hot, and its slow ring
+* magnifies that about 60 times in the fitted level.
+.tran 0.1u {first + 4*seg*period}
 
 * ngspice -b runs the netlist's analysis again after the control section,
 * so the section ends with quit.
