@@ -44,10 +44,9 @@ the fix and the test or run that covers it. A run named here is a bench of
        whole-circuit settle run at tt (channel 12 and 23 updates match
        equation 1a), scripts test ``zero-at-dc``, the agreement row. The rs
        tie of the summing nodes, which raised channel 1's offset gain, is
-       removed. The bench gives no failure at ss_cold, but one at tt and
-       three at ff_hot, all on channel 1, whose samples scatter about the
-       fit by 11 and 67 uV rms there (doc/notes/topology_channel1.md):
-       uncovered, listed in signoff/pending
+       removed, and the bench gives topology_failures = 0 at tt, ss_cold
+       and ff_hot, with every slot at minus ota a's offset within 4.8%
+       (doc/notes/topology_channel1.md)
    * - R2
      - From rest channel 12 needs about 400 master periods to settle, so
        tone and burst measured onset ringing

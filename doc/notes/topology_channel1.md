@@ -96,9 +96,32 @@ The following attempts were made on the recorded runs and on one analysis copy, 
 | sample 0.1 us before the window's end instead of 0.5 us (refit of the ff_hot record) | ff_hot | -1.7288 | 16.311 | 0.7149 | 3 |
 | sample 1, 2 or 3 us before the end (same record) | ff_hot | -1.7457, -1.6805, -1.5896 | 14.748, 12.136, 10.020 | 0.7322, 0.6674, 0.5764 | 3 |
 
-Adding the other slots' changes between samples to the fit lowered channel 1's rms residual only from 11.16 to 10.09 uV at tt and from 67.10 to 65.00 uV at ff_hot, so the term is not a linear crosstalk from the other slots. A copy of the ff_hot run deck with reltol 1e-4 and chgtol 1e-14 in place of the block deck's 5e-4 and 1e-12, stopped after 24.5 periods (plain ngspice, one thread, 20.7 CPU s per period), gave the same wander of channel 1 in its windows (tens of uV in the last 10 us) and jumps between its samples of the same size, so the solver's tolerances do not set it. The cause is not found yet. Longer segments would narrow the fit only as the square root of their length, so the spread at ff_hot (0.73 mV against 0.1 mV) would call for about 50 times as many samples.
+Adding the other slots' changes between samples to the fit lowered channel 1's rms residual only from 11.16 to 10.09 uV at tt and from 67.10 to 65.00 uV at ff_hot, so the term is not a linear crosstalk from the other slots. A copy of the ff_hot run deck with reltol 1e-4 and chgtol 1e-14 in place of the block deck's 5e-4 and 1e-12, stopped after 24.5 periods (plain ngspice, one thread, 20.7 CPU s per period), gave the same wander of channel 1 in its windows (tens of uV in the last 10 us) and jumps between its samples of the same size, so the solver's tolerances do not set it. Longer segments would narrow the fit only as the square root of their length, so the spread at ff_hot (0.73 mV against 0.1 mV) would call for about 50 times as many samples. Section 7 gives the cause.
 
-## 7. Whole circuit
+## 7. Maximum step
+
+The block deck's benches take a 0.5 us maximum step, and in the second half of a window, where nothing switches, the solver takes steps of that size. Copies of the ff_hot run deck stopped after 24.5 periods (plain ngspice, one thread) were run with other maximum steps and tolerances. The following table gives how far channel 1's output moves over the last 8 us of each of its windows in periods 1 to 5, and the CPU seconds per period. The first row is the whole ff_hot run of section 6.
+
+| Maximum step | reltol, chgtol | Channel 1 in its last 8 us (uV) | CPU s per period |
+|---|---|---|---|
+| 0.5 us | 5e-4, 1e-12 | 20.3 to 48.5 | 10.17 |
+| 0.5 us | 1e-4, 1e-14 | 30.0 to 103.1 | 20.7 |
+| 0.1 us | 5e-4, 1e-12 | 1.1 to 3.2 | 8.4 |
+| 0.1 us | 1e-4, 1e-14 | 1.1 to 2.1 | 16.0 |
+
+With the 0.1 us step channel 1's samples follow a smooth ring (second differences of -17 to 2 uV against -65 to 65 uV at 0.5 us), so the wander of section 6 was the solver's and not the circuit's. The bench therefore runs with a 0.1 us maximum step and the block deck's tolerances. Over the whole bench this takes 1.7 times the time points but no more Newton iterations (264,799 against 267,832 at tt and 270,401 against 377,329 at ff_hot), so the CPU time per period went from 6.68 to 7.45 s at tt and from 10.17 to 7.53 s at ff_hot.
+
+The following table gives the bench's figures on the extraction with the lead-in and the 0.1 us step, run by `signoff sim bench/long.toml topology --corner CORNER -j 1 --out build/runs/topo_CORNER` with the post of bench/long.toml. Each run shared the eight cores with four to ten other runs, and the columns are those of section 6.
+
+| Corner | Ota a, channels 1, 12, 23, zero (mV) | Spread (mV) | Ota b, largest (mV) | Step, largest (mV) | Channel 1 residual, rms and largest (uV) | Failures | CPU s per period |
+|---|---|---|---|---|---|---|---|
+| tt | -1.0354, -1.0116, -1.0101, -1.0118 | 0.0254 | 0.0055 | 0.1429 | 0.50, 1.77 | 0 | 7.45 |
+| ss_cold | -1.0478, -1.0108, -1.0087, -1.0105 | 0.0391 | 0.0157 | 0.0174 | 0.62, 2.68 | 0 | 6.82 |
+| ff_hot | -1.0337, -1.0152, -1.0138, -1.0162 | 0.0199 | 0.0364 | 1.2269 | 3.01, 6.01 | 0 | 7.53 |
+
+Every corner gives topology_failures = 0. Every slot moves by minus ota a's offset within 4.8%, ota b's offset moves no slot by more than 0.037 mV, and the step moves channel 1 by at most 1.23 mV against its 5.71 mV allowance and the other slots by at most 0.008 mV. Channel 1's fitted ring matches equation 1a's (c1 = 1.948, c2 = -0.964) within 0.002 at every corner.
+
+## 8. Whole circuit
 
 Without the ties the summing nodes have no DC path but the switches' leakage and ngspice's rshunt, so the operating point leaves their level undefined. On the design without the ties the memory bench at tt (signoff sim bench/long.toml memory --corner tt) found no operating point: dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed. A copy of that deck with an initial condition of vcmi on the eight summing nodes converged by dynamic gmin stepping and ran its first 0.3 us. The whole-circuit benches (bench/frontend.inc) therefore start the eight summing nodes at vcmi's level by initial conditions. In the block deck the preset starts the summing-side plates of every slot array at 0.3 V, and the operating point of the topology runs put biquad 1's four summing nodes there as well. Whole-circuit runs of the present design are not reported in this note.
 
