@@ -238,13 +238,12 @@ uncovered, with its reason.
      - R1, R4, R7 and R10 were covered by runs that never finished
      - Rows open without being shown
      - topology, memory and settle run to their end at every corner asked
-     - topology runs to its end at every corner (``make topology``) and
-       fails on channel 1 (1.24 to 1.33 mV against 1 mV). memory and settle
-       find their operating points with 500 iterations a gmin step. In the
-       CI run of 3ef6176 settle ran to its end at tt, and memory gave its
-       figure at tt and ff_hot before that commit's time-outs stopped its
-       further levels. Both now run by ``make long``, and their ss_cold
-       runs have not ended yet: uncovered
+     - topology runs to its end at tt, ss_cold and ff_hot on the
+       extraction with no failure (doc/notes/topology_channel1.md). On the
+       design without the summing-node ties, memory and settle ran to their
+       end at tt by ``make long``'s benches (doc/notes/summing_node_start.md).
+       Their ss_cold and ff_hot runs have not been made on this design:
+       uncovered
    * - W11
      - Channel 1's U2 (2.05 pF) moves its DC output 4.8 times as far as
        channel 12's for the same error charge

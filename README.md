@@ -96,7 +96,7 @@ Biquad 1's core is drawn by layout/biquad1.py with the kit's PCells as one row o
 
 ### 2.3 Continuous integration
 
-The CI run of commit bfbf3ca (`bash .ci/run` in a clean clone with an empty HOME, shared/ beside it) passed in 4,616 s, started at 15:33 UTC with one or two other simulations on the machine for its first 20 minutes. The Tcl suite gave 307 passed, 0 failed. signoff/hunvox.toml ended SIGNOFF OPEN with 15 of 19 rows passed and the other four (memory, settling, function_typical, function) on the pending list, its spec check taking 3,530 s and its three planted faults 923 s. signoff/biquad1.toml ended SIGNOFF OPEN with DRC open only on MIM.gR, LVS and extraction passed, its resonance row met on the extraction and judged as schematic, and its layout fault caught. The power bench ran from 31 to 61 minutes into the run (1,527 CPU s for 8 periods, 10,459 Newton iterations a period), so it and the faults after it set the wall time, which is two and a half times the specification's aim of 30 minutes.
+The CI run of commit 0031ab2 (`bash .ci/run` in a clean clone with an empty HOME, shared/ beside it) passed in 4,461 s, started at 19:39 UTC with two to four other simulations sharing the machine throughout. The Tcl suite gave 314 passed, 0 failed. signoff/hunvox.toml ended SIGNOFF OPEN with 15 of 19 rows passed and the other four (memory, settling, function_typical, function) on the pending list, its spec check taking 3,498 s and its three planted faults 810 s. signoff/biquad1.toml ended SIGNOFF OPEN with DRC open only on MIM.gR, LVS and extraction passed, its resonance row met on the extraction and judged as schematic, and its layout fault caught. The power bench, now six periods, ran from 39 to 61 minutes into the run (1,321 CPU s, 10,290 Newton iterations a period). It starts only once the offset, resonance, psrr and threshold rows have taken their slots, so it and the faults after it still set the wall time, two and a half times the specification's aim of 30 minutes. The earlier run of commit bfbf3ca, with the summing-node ties and eight power periods, passed in 4,616 s.
 
 ## 3. Use
 
