@@ -228,11 +228,11 @@ mismatch seeds. The runs are listed in section 5.1.
      - long tone
    * - Function
      - 5 %
+     - 0.901 %
      - not run
-     - 
-     - 
-     - 
-     - 
+     - not run
+     - extracted
+     - long burst
    * - Model agreement
      - 2 %
      - 0.127 %
@@ -372,7 +372,7 @@ generated files.
 
 A row that is not met, not measured or not built stands in signoff/pending
 with its best figure and its reason. Switch settling misses because ota c
-ends 1.1% off equation 1a against the 1% that its measure holds, the OTA's
+ends 1.2% off equation 1a against the 1% that its measure holds, the OTA's
 finite gain. A whole-circuit master period costs 205 to 292 CPU s at tt on
 the extraction with the cores shared, against a budget of 10 s, so the
 tone, memory, settle and burst benches run by ``make long`` and their rows
@@ -384,7 +384,9 @@ clk_gen and whole-circuit convergence.
 The summing nodes are not tied to vcmi between slots, as the plan had
 them, because the tie charged their capacitance by the OTA's offset in
 every window and moved channel 1 by 1.24 to 1.33 times ota a's offset on
-the schematic. Without it a summing node carries the OTA's error voltage
+the schematic. Without it every slot moves by minus ota a's offset within
+4.8% at tt, ss_cold and ff_hot on the extraction (the topology bench of
+``make topology``). A summing node now carries the OTA's error voltage
 into the next slot, which sets the inter-slot memory (-69.3 dB at tt) and
 the overload case (-45.9 dB at twice full scale). The whole-circuit
 benches start the summing nodes at vcmi's level, since they have no DC
@@ -416,7 +418,12 @@ machine's eight cores.
      - 3
      - 9.67
      - 1,064
-     - ringdown at tt in CI
+     - ringdown at tt in the CI of bfbf3ca, with the summing-node ties
+   * - Biquad 1 block deck, extraction
+     - 3
+     - 10.65
+     - 1,507
+     - ``make cpu``, one other simulation on the cores
    * - Rectifier deck
      -
      - 2.4 to 2.7
@@ -447,6 +454,11 @@ machine's eight cores.
      - 292
      - 10,752
      - long tone on commit 3674b8a, 21 periods
+   * - Whole circuit, extraction, trtol 1, no summing-node tie
+     - 10
+     - 183.6
+     - 10,114
+     - ``make cpu``, one other simulation on the cores
    * - Whole circuit, extraction, trtol 1, no summing-node tie
      - 10
      - 220

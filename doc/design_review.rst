@@ -53,7 +53,8 @@ the fix and the test or run that covers it. A run named here is a bench of
      - Misses a row
      - Every slot's B and D preset with .ic to the settled state of the
        difference equations (scripts/stimulus.tcl)
-     - tone, burst (``make long``)
+     - tone and burst at tt (``make long``): 44.700 dB and 0.901%, each
+       from its preset with the run check passed
    * - R3
      - 150 whole-circuit periods took about 26 minutes against 10 minutes
        per bench
@@ -286,7 +287,9 @@ uncovered, with its reason.
        the node's own final value
      - ota_fc gives 66.3 to 66.9 dB at the centre of the swing (bench
        ota_gain, stability.gain_min_db). f0 of channel 12's biquad 1 is
-       0.13 to 0.16% low (ringdown). Gain and predistortion: uncovered
+       0.08 to 0.12% off its design value (ringdown), and burst at tt gives
+       0.901% error against 5% (``make long``). Gain and predistortion:
+       uncovered
    * - W16
      - The OTA's sampled noise was 1.5 to 1.8 times the switch kT/C against
        a budget of 0.5, leaving 58.6 dB at 1.08 V and 85 C

@@ -47,7 +47,7 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit 0031ab2
 | power | <= 250 uW | 118.62 uW | | | extracted biquad 1, whole circuit | CI |
 | settling | <= 6 us | not met: every node settles in 5.59 us, but ota b, ota c and F1 end 1.2% off equation 1a (limit 1%) | not run on this design | not run on this design | extracted biquad 1, whole circuit | long |
 | function_typical | >= 20 dB | 44.700 dB, run check passed | | | extracted biquad 1, whole circuit | long |
-| function | <= 5 % | not run | | | whole circuit | burst stands in bench/long.toml |
+| function | <= 5 % | 0.901 %, run check passed | not run | not run | extracted biquad 1, whole circuit | long |
 | agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | model against the block deck | CI |
 | stability_diff | >= 60 deg | 87.5 deg | 88.3 deg | 87.2 deg | schematic | CI |
 | stability_cm | >= 45 deg | 97.4 deg | 95.5 deg | 96.9 deg | schematic | CI |
@@ -63,18 +63,20 @@ The whole-circuit benches co-simulate the sequencer in Icarus from its synthesis
 
 ### 2.1 CPU time
 
-The CPU cost per master period at tt is given in the following table, from ngspice's own counts. No idle core was available, so every figure was taken with other runs sharing the eight cores and is higher than an idle core gives.
+The CPU cost per master period at tt is given in the following table, from ngspice's own counts. No machine was wholly idle. The `make cpu` rows ran with one other simulation on the eight cores, and the others with more runs sharing them, which raises their figures.
 
 | Deck | Budget (CPU s) | CPU s | Newton iterations | Run |
 |---|---|---|---|---|
 | biquad 1 block deck (bench/block.inc), schematic | 3 | 3.8 to 6.2 | 659 to 664 | sim psrr, 16 seeds |
 | biquad 1 block deck, extraction | 3 | 6.8 to 11.1 | 1,020 to 1,142 | sim psrr on the extraction, 16 seeds |
 | biquad 1 block deck, extraction | 3 | 9.67 | 1,064 | ringdown at tt in the CI run of bfbf3ca (`tclsh scripts/cpu.tcl` on its run folder), 100 periods |
+| biquad 1 block deck, extraction, no summing-node tie | 3 | 10.65 | 1,507 | `make cpu` (cpu_block, 8 periods), one other simulation on the eight cores |
 | biquad 1 block deck, extraction, no summing-node tie | 3 | 8.86 to 16.4 | 768 to 1,702 | ringdown at ss_cold, tt and ff_hot in the CI run of 0031ab2 (`tclsh scripts/cpu.tcl`), 100 periods, 8 to 12 runs on the eight cores |
 | whole circuit (bench/frontend.inc), schematic, trtol 7 | 10 | 115 | 6,696 | `signoff sim bench/long.toml cpu_whole --corner tt`, 5 to 7 other runs |
 | whole circuit, schematic, trtol 1 | 10 | 215 to 253 | 10,536 | sim power and tone at tt, 8 to 10 other runs |
 | whole circuit, extraction, trtol 1 | 10 | 235 | 10,459 | power in the CI run of 3ef6176 |
 | whole circuit, extraction, trtol 1 | 10 | 191 | 10,459 | power in the CI run of bfbf3ca, one or two other runs |
+| whole circuit, extraction, trtol 1, no summing-node tie | 10 | 183.6 | 10,114 | `make cpu` (cpu_whole, 4 periods), one other simulation on the eight cores |
 | whole circuit, extraction, trtol 1, no summing-node tie | 10 | 220 | 10,290 | power in the CI run of 0031ab2, 6 periods |
 | whole circuit, extraction, trtol 1 | 10 | 205.8 | 10,171 | `signoff sim bench/long.toml cpu_whole --corner tt -j 1`, 4 periods |
 | whole circuit, extraction, trtol 1 | 10 | 292 | 10,752 | long tone, 21 periods |

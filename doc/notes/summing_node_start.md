@@ -23,7 +23,7 @@ The runs of the following table were made on the design without the ties, each b
 | settle | 4 | 3 nodes 1.2% off equation 1a (ota b's second update ends at 0.3011 V against 0.3047 V) | 0.3013 V against 0.3047 V |
 | memory | 4 levels of 3 | crosstalk -69.341 dB, overload -45.935 dB, least summing node 0.3270 V | -102.433 dB, -99.637 dB, 0.2883 V (CI run of 3ef6176) |
 | tone | 21 | 44.700 dB, 10,740 iterations and 232 CPU s a period | 44.422 dB |
-| burst | 41 | @BURST@ | not run |
+| burst | 41 | 0.901% error (frame 8 worst), 10,648 iterations and 225 CPU s a period | not run |
 
 ## 5. What the ties bought
 
