@@ -57,7 +57,7 @@ xschem schematics, and the levels above them are SPICE.
      - One per slot, gating the phases with the slot bit
    * - biquad 1, biquad 2
      - Two ota_fc with cmfb_sc each, the four slots' cap_cmim arrays and
-       switches, and the rs switches that empty shared nodes between slots
+       switches, and the rs switches that short each OTA's outputs between slots
    * - strongarm
      - StrongARM comparator with an SR latch, deciding the sign of biquad
        2's output at each strobe
@@ -137,7 +137,7 @@ least 20 ns between steps at every corner.
      - wee and then we fall, releasing slot k's B and D on the summing side
        first
    * - 4
-     - rs rises and empties the charge left on the shared nodes
+     - rs rises and shorts each OTA's outputs, emptying the charge left on them
    * - 5
      - seq_clk rises, and slot_seq advances the slot bus
    * - 6
@@ -316,8 +316,9 @@ The runs named in the table are given in the following table.
    * - Run
      - Command
    * - CI
-     - ``bash .ci/run`` in a clean clone of commit 0031ab2, figures from
-       the run folders of build/signoff/hunvox
+     - ``bash .ci/run`` in a clean clone of commit 73b3b1c, figures from
+       the run folders of build/signoff/hunvox (the same in the run of
+       0031ab2)
    * - CI of 3ef6176
      - the same on an earlier commit, with the summing-node ties and the
        tone, memory and settle benches still in CI
@@ -463,7 +464,7 @@ machine's eight cores.
      - 10
      - 220
      - 10,290
-     - power in CI, 6 periods
+     - power in the CI of 0031ab2, 6 periods
    * - Whole circuit, extraction, trtol 1, no summing-node tie
      - 10
      - 232

@@ -33,7 +33,7 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 Biquad 1's core is drawn, passes DRC (every required rule) and LVS in signoff/biquad1.toml, and its extraction is the biquad 1 of every bench in signoff/hunvox.toml, the whole circuit included. Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`, and datasheet figures are in doc/datasheet.rst.
 
-In the following table "CI" is `bash .ci/run` in a clean clone of commit 0031ab2 (section 2.3) with an empty HOME (figures from the run folders of build/signoff/hunvox), "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER -j 1`) on commit 2faee94, the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
+In the following table "CI" is `bash .ci/run` in a clean clone of commit 73b3b1c (section 2.3, every figure the same as in the run of 0031ab2) with an empty HOME (figures from the run folders of build/signoff/hunvox), "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER -j 1`) on commit 2faee94, the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -78,6 +78,7 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | whole circuit, extraction, trtol 1 | 10 | 191 | 10,459 | power in the CI run of bfbf3ca, one or two other runs |
 | whole circuit, extraction, trtol 1, no summing-node tie | 10 | 183.6 | 10,114 | `make cpu` (cpu_whole, 4 periods), one other simulation on the eight cores |
 | whole circuit, extraction, trtol 1, no summing-node tie | 10 | 220 | 10,290 | power in the CI run of 0031ab2, 6 periods |
+| whole circuit, extraction, trtol 1, no summing-node tie | 10 | 183 | 10,290 | power in the CI run of 73b3b1c, 6 periods, alone for most of its run |
 | whole circuit, extraction, trtol 1 | 10 | 205.8 | 10,171 | `signoff sim bench/long.toml cpu_whole --corner tt -j 1`, 4 periods |
 | whole circuit, extraction, trtol 1 | 10 | 292 | 10,752 | long tone, 21 periods |
 | whole circuit, extraction, trtol 1, no summing-node tie | 10 | 199 | 10,290 | `signoff sim signoff/hunvox.toml power --corner tt -j 1`, 6 periods, 4 to 6 other runs |
@@ -98,7 +99,7 @@ Biquad 1's core is drawn by layout/biquad1.py with the kit's PCells as one row o
 
 ### 2.3 Continuous integration
 
-The CI run of commit 0031ab2 (`bash .ci/run` in a clean clone with an empty HOME, shared/ beside it) passed in 4,461 s, started at 19:39 UTC with two to four other simulations sharing the machine throughout. The Tcl suite gave 314 passed, 0 failed. signoff/hunvox.toml ended SIGNOFF OPEN with 15 of 19 rows passed and the other four (memory, settling, function_typical, function) on the pending list, its spec check taking 3,498 s and its three planted faults 810 s. signoff/biquad1.toml ended SIGNOFF OPEN with DRC open only on MIM.gR, LVS and extraction passed, its resonance row met on the extraction and judged as schematic, and its layout fault caught. The power bench, now six periods, ran from 39 to 61 minutes into the run (1,321 CPU s, 10,290 Newton iterations a period). It starts only once the offset, resonance, psrr and threshold rows have taken their slots, so it and the faults after it still set the wall time, two and a half times the specification's aim of 30 minutes. The earlier run of commit bfbf3ca, with the summing-node ties and eight power periods, passed in 4,616 s.
+The CI run of commit 73b3b1c (`bash .ci/run` in a clean clone with an empty HOME, shared/ beside it) passed in 3,302 s, started at 21:15 UTC on a machine with no other simulation running. The Tcl suite gave 314 passed, 0 failed. signoff/hunvox.toml ended SIGNOFF OPEN with 15 of 19 rows passed and the other four (memory, settling, function_typical, function) on the pending list, its spec check taking 2,426 s and its three planted faults 766 s. signoff/biquad1.toml ended SIGNOFF OPEN with DRC open only on MIM.gR, LVS and extraction passed, its resonance row met on the extraction and judged as schematic, and its layout fault caught. Magic extracted biquad 1 in 38 s and 54 s in the two configurations. The power bench, now six periods, ran from 24 to 42 minutes into the run (1,098 CPU s, 10,290 Newton iterations a period). It starts only once the offset, resonance, psrr and threshold rows have taken their slots, and it ran alone for its last 15 minutes, so it and the faults after it set the wall time, nearly twice the specification's aim of 30 minutes. The run of commit 0031ab2, with the same figures, passed in 4,461 s with two to four other simulations sharing the machine, and the run of bfbf3ca, with the summing-node ties and eight power periods, in 4,616 s.
 
 ## 3. Use
 

@@ -14,7 +14,7 @@ bench/frontend.inc gives the eight summing nodes (dsp, dsn, bsp and bsn of both 
 
 ## 4. Runs
 
-The runs of the following table were made on the design without the ties, each by `signoff sim` on bench/long.toml or signoff/hunvox.toml at tt with `-j 1`, on the extracted biquad 1, with four to six other simulations sharing the eight cores. Every run found its operating point by dynamic gmin stepping and ended with its run check passed.
+The runs of the following table were made on the design without the ties, each by `signoff sim` on bench/long.toml or signoff/hunvox.toml at tt with `-j 1`, on the extracted biquad 1, with other simulations sharing the eight cores. Every run found its operating point by dynamic gmin stepping and ended with its run check passed.
 
 | Bench | Master periods | Figure | With the ties |
 |---|---|---|---|
