@@ -215,8 +215,8 @@ mismatch seeds. The runs are listed in section 5.1.
    * - Switch settling
      - 6 us
      - not met (1.2 % off equation 1a)
-     - not run
-     - not run
+     - no operating point
+     - not met (1.6 % off equation 1a)
      - extracted
      - long settle
    * - Function, typical

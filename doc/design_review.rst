@@ -71,8 +71,8 @@ the fix and the test or run that covers it. A run named here is a bench of
      - ota_fc settles to 0.1% in 4 us with channel 23's load and 3.75 uA of
        slew current per side
      - ota_settle by ``signoff sim`` (3.57, 3.52 and 3.67 us at tt, ss_cold
-       and ff_hot). settle at ss_cold (``make long``) has not run to its
-       end: partly covered
+       and ff_hot). settle at ss_cold (``make long``) finds no operating
+       point on the design without the summing-node ties: partly covered
    * - R5
      - StrongARM sigma of 3 mV gave 6.1 to 8.2 mV worst of 16 seeds against
        a 6 mV budget

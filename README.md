@@ -45,7 +45,7 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit 73b3b1c
 | range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | power | <= 250 uW | 118.62 uW | | | extracted biquad 1, whole circuit | CI |
-| settling | <= 6 us | not met: every node settles in 5.59 us, but ota b, ota c and F1 end 1.2% off equation 1a (limit 1%) | not run on this design | not run on this design | extracted biquad 1, whole circuit | long |
+| settling | <= 6 us | not met: every node settles in 5.59 us, but ota b, ota c and F1 end 1.2% off equation 1a (limit 1%) | no operating point | not met: 5.95 us, but 1.6% off equation 1a | extracted biquad 1, whole circuit | long |
 | function_typical | >= 20 dB | 44.700 dB, run check passed | | | extracted biquad 1, whole circuit | long |
 | function | <= 5 % | 0.901 %, run check passed | not run | not run | extracted biquad 1, whole circuit | long |
 | agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | model against the block deck | CI |

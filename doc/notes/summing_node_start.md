@@ -14,16 +14,19 @@ bench/frontend.inc gives the eight summing nodes (dsp, dsn, bsp and bsn of both 
 
 ## 4. Runs
 
-The runs of the following table were made on the design without the ties, each by `signoff sim` on bench/long.toml or signoff/hunvox.toml at tt with `-j 1`, on the extracted biquad 1, with other simulations sharing the eight cores. Every run found its operating point by dynamic gmin stepping and ended with its run check passed.
+The runs of the following table were made on the design without the ties, each by `signoff sim` on bench/long.toml or signoff/hunvox.toml with `-j 1` at tt unless the table names the corner, on the extracted biquad 1, with other simulations sharing the eight cores. Every run in the table found its operating point by dynamic gmin stepping and ended with its run check passed.
 
 | Bench | Master periods | Figure | With the ties |
 |---|---|---|---|
 | power | 8 | 118.6666 uW, 10,413 Newton iterations a period | 118.67 uW |
 | power | 6, the bench as committed | 118.6223 uW, 10,290 iterations and 199 CPU s a period | |
 | settle | 4 | 3 nodes 1.2% off equation 1a (ota b's second update ends at 0.3011 V against 0.3047 V) | 0.3013 V against 0.3047 V |
+| settle at ff_hot | 4 | 5.95 us, but 3 nodes 1.6% off equation 1a (ota b ends at 0.2997 V against 0.3047 V) | no run ended (time-out) |
 | memory | 4 levels of 3 | crosstalk -69.341 dB, overload -45.935 dB, least summing node 0.3270 V | -102.433 dB, -99.637 dB, 0.2883 V (CI run of 3ef6176) |
 | tone | 21 | 44.700 dB, 10,740 iterations and 232 CPU s a period | 44.422 dB |
 | burst | 41 | 0.901% error (frame 8 worst), 10,648 iterations and 225 CPU s a period | not run |
+
+The settle bench at ss_cold found no operating point. Dynamic and true gmin stepping, source stepping and the transient operating point all failed, with the .ic on the summing nodes in place. The run with the ties had found its operating point there only by the transient fallback. The cause is not found yet, so settling at ss_cold, the row's binding corner, has no figure.
 
 ## 5. What the ties bought
 
