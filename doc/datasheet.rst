@@ -187,8 +187,8 @@ mismatch seeds. The runs are listed in section 5.1.
    * - Inter-slot memory
      - -40 dB
      - -69.3 dB
-     - not run
-     - not run
+     - no operating point
+     - -69.7 dB
      - extracted
      - long memory
    * - Rectifier threshold

@@ -99,8 +99,9 @@ the fix and the test or run that covers it. A run named here is a bench of
        the OTA's error voltage of one slot into the next
      - memory at tt (``make long``): crosstalk -69.3 dB, overload at twice
        full scale -45.9 dB, least summing node 0.327 V
-       (doc/notes/summing_node_start.md). ss_cold and ff_hot have not run
-       on this design: partly covered
+       (doc/notes/summing_node_start.md). -69.7 dB at ff_hot from the
+       post's first two levels, and no operating point at ss_cold's second
+       level: partly covered
    * - R8
      - seq_clk rose with the fall of we, so two slots' capacitors could be
        in parallel for 0.5 ns

@@ -40,7 +40,7 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit 73b3b1c
 | offset | <= 6 mV | 0.202 mV | | | model, error charges from the extracted biquad 1 | CI |
 | resonance | <= 2 % | 0.085 % | 0.079 % | 0.115 % | extracted biquad 1, block deck | CI |
 | psrr | >= 36 dB | 50.73 dB | | | extracted biquad 1, block deck | CI |
-| memory | <= -40 dB | -69.341 dB; overload at twice full scale -45.935 dB | not run on this design | not run on this design | extracted biquad 1, whole circuit | long |
+| memory | <= -40 dB | -69.341 dB; overload at twice full scale -45.935 dB | no operating point at the second level | -69.727 dB from the post's first two levels, run stopped in its overload levels | extracted biquad 1, whole circuit | long |
 | threshold | <= 12 mV | 2.625 mV | | | schematic | CI |
 | range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |

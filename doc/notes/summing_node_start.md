@@ -26,7 +26,7 @@ The runs of the following table were made on the design without the ties, each b
 | tone | 21 | 44.700 dB, 10,740 iterations and 232 CPU s a period | 44.422 dB |
 | burst | 41 | 0.901% error (frame 8 worst), 10,648 iterations and 225 CPU s a period | not run |
 
-The settle bench at ss_cold found no operating point. Dynamic and true gmin stepping, source stepping and the transient operating point all failed, with the .ic on the summing nodes in place. The run with the ties had found its operating point there only by the transient fallback. The cause is not found yet, so settling at ss_cold, the row's binding corner, has no figure.
+The settle bench at ss_cold found no operating point. Dynamic and true gmin stepping, source stepping and the transient operating point all failed, with the .ic on the summing nodes in place. The run with the ties had found its operating point there only by the transient fallback. The memory bench at ss_cold found its operating point for its first level but not for its second (-0.5, transient operating point failed with timestep too small). The cause of both is not found yet, so settling at ss_cold, the row's binding corner, and memory at ss_cold have no figure. At ff_hot the memory post printed crosstalk_db = -69.727 after its first two levels, and that run was stopped in its overload levels.
 
 ## 5. What the ties bought
 
