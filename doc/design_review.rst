@@ -244,8 +244,9 @@ uncovered, with its reason.
        extraction with no failure (doc/notes/topology_channel1.md). On the
        design without the summing-node ties, memory and settle ran to their
        end at tt by ``make long``'s benches (doc/notes/summing_node_start.md).
-       Their ss_cold and ff_hot runs have not been made on this design:
-       uncovered
+       At ff_hot settle ran to its end and memory printed its figure
+       before it was stopped. At ss_cold neither found an operating point
+       (settle, and memory's second level): uncovered
    * - W11
      - Channel 1's U2 (2.05 pF) moves its DC output 4.8 times as far as
        channel 12's for the same error charge
