@@ -41,8 +41,8 @@ the fix and the test or run that covers it. A run named here is a bench of
        the D integrator (ota a, ota c)
      - ``make topology`` (DC step and offset checks on the extracted
        biquad 1, a 48-period lead-in and 192 fitted master periods), the
-       whole-circuit settle run at tt (channel 12 and 23 updates match
-       equation 1a), scripts test ``zero-at-dc``, the agreement row. The rs
+       whole-circuit settle run at tt (channel 12 and 23 updates within
+       1.2% of equation 1a), scripts test ``zero-at-dc``, the agreement row. The rs
        tie of the summing nodes, which raised channel 1's offset gain, is
        removed, and the bench gives topology_failures = 0 at tt, ss_cold
        and ff_hot, with every slot at minus ota a's offset within 4.8%

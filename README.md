@@ -82,7 +82,7 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | whole circuit, extraction, trtol 1 | 10 | 205.8 | 10,171 | `signoff sim bench/long.toml cpu_whole --corner tt -j 1`, 4 periods |
 | whole circuit, extraction, trtol 1 | 10 | 292 | 10,752 | long tone, 21 periods |
 | whole circuit, extraction, trtol 1, no summing-node tie | 10 | 199 | 10,290 | `signoff sim signoff/hunvox.toml power --corner tt -j 1`, 6 periods, 4 to 6 other runs |
-| whole circuit, extraction, trtol 1, no summing-node tie | 10 | 232 | 10,740 | long tone, 21 periods, 4 to 6 other runs |
+| whole circuit, extraction, trtol 1, no summing-node tie | 10 | 232 | 10,740 | long tone, 21 periods, 4 to 12 other runs over its course |
 | whole circuit with clk_gen replaced by timed sources (analysis copy) | 10 | 129.9 | 6,186 | copy of the cpu_whole deck, 4 periods |
 
 The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). Even with clk_gen replaced by ideal timed sources a period costs about 130 CPU s, so no redesign of the timing section reaches the budget (doc/notes/clk_gen.md, section 4). The rows on the whole circuit that take more than one bench of six periods therefore run by `make long` and not in CI: tone, memory, settle and burst. Power stays in CI, over the frame from the third of six periods, which a run of eight periods put within 0.04% of its second frame. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s.

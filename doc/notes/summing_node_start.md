@@ -6,7 +6,7 @@ The plan's rs switches tied each OTA's summing nodes to vcmi in the slot gap. Th
 
 ## 2. Cause
 
-A summing node now reaches nothing at DC but the gates of the input pair, open switches and capacitor plates. Its only path is ngspice's 1 Tohm rshunt, so the operating point has to set eight nearly floating nodes, and the OTAs' inputs can land anywhere between the rails. The block deck found its operating point without the ties (CI run of commit 52ecf9b), which starts in p2 of slot 3 with every slot's plates preset. Why the whole circuit did not was not examined further.
+A summing node now reaches nothing at DC but the gates of the input pair, open switches and capacitor plates. Its only path is ngspice's 1 Tohm rshunt, so the operating point has to set eight nearly floating nodes. Where the failed solves left those nodes was not recorded. The block deck found its operating point without the ties (CI run of commit 52ecf9b), which starts in p2 of slot 3 with every slot's plates preset. Why the whole circuit did not was not examined further.
 
 ## 3. Fix
 
