@@ -168,7 +168,9 @@ mismatch seeds. The runs are listed in section 5.1.
      - 0.202 mV
      - 
      - 
-     - model
+     - model, error charges from the block deck with bench phase sources
+       and a zero-state start, not measured with clk_gen and the slot
+       drivers on transistors
      - CI
    * - Resonance, channel 12
      - 2 %
@@ -187,7 +189,8 @@ mismatch seeds. The runs are listed in section 5.1.
    * - Inter-slot memory
      - -40 dB
      - -69.3 dB
-     - no operating point
+     - not measured, because the bench's simulation found no operating
+       point at its second level
      - -69.7 dB
      - extracted
      - long memory
@@ -215,7 +218,7 @@ mismatch seeds. The runs are listed in section 5.1.
    * - Switch settling
      - 6 us
      - not met (1.2 % off equation 1a)
-     - no operating point
+     - not measured, because the bench's simulation found no operating point
      - not met (1.6 % off equation 1a)
      - extracted
      - long settle
@@ -359,8 +362,10 @@ below.
    :alt: Threshold bisection of one seed
 
 The difference offset of each of the 16 mismatch seeds at tt, from the model
-with error charges measured on the extracted biquad 1, is shown below against
-its 6 mV limit.
+with error charges measured on the extracted biquad 1 in the block deck (bench
+phase sources through the slot drivers' output resistance, every slot started
+from zero state), is shown below against its 6 mV limit. The offset with
+clk_gen and the slot drivers on transistors is not measured.
 
 .. image:: img/offset_seeds.png
    :alt: Difference offset of each seed

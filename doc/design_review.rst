@@ -100,8 +100,9 @@ the fix and the test or run that covers it. A run named here is a bench of
      - memory at tt (``make long``): crosstalk -69.3 dB, overload at twice
        full scale -45.9 dB, least summing node 0.327 V
        (doc/notes/summing_node_start.md). -69.7 dB at ff_hot from the
-       post's first two levels, and no operating point at ss_cold's second
-       level: partly covered
+       post's first two levels. At ss_cold not measured, because the
+       bench's simulation found no operating point at its second level:
+       partly covered
    * - R8
      - seq_clk rose with the fall of we, so two slots' capacitors could be
        in parallel for 0.5 ns
@@ -245,8 +246,9 @@ uncovered, with its reason.
        design without the summing-node ties, memory and settle ran to their
        end at tt by ``make long``'s benches (doc/notes/summing_node_start.md).
        At ff_hot settle ran to its end and memory printed its figure
-       before it was stopped. At ss_cold neither found an operating point
-       (settle, and memory's second level): uncovered
+       before it was stopped. At ss_cold neither is measured, because
+       their simulations found no operating point (settle, and memory's
+       second level): uncovered
    * - W11
      - Channel 1's U2 (2.05 pF) moves its DC output 4.8 times as far as
        channel 12's for the same error charge
@@ -254,8 +256,8 @@ uncovered, with its reason.
      - None yet. U2 stays swing-scaled, and B2, D2 and U2 grow together if
        the offset row nears its budget
      - The offset row (model, error charges from the extracted biquad 1):
-       0.96 mV worst of 16 seeds at tt against the 6 mV limit, with channel
-       1's own error charge
+       0.202 mV worst of 16 seeds at tt (CI run of 73b3b1c) against the
+       6 mV limit, with channel 1's own error charge
    * - W12
      - ``make run`` took 12 min 18 s and its PNG had no axes or units
      - Costs the user

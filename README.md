@@ -37,15 +37,15 @@ In the following table "CI" is `bash .ci/run` in a clean clone of commit 73b3b1c
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| offset | <= 6 mV | 0.202 mV | | | model, error charges from the extracted biquad 1 | CI |
+| offset | <= 6 mV | 0.202 mV | | | model, error charges from the extracted biquad 1 in the block deck with bench phase sources and a zero-state start, not measured with clk_gen and the slot drivers on transistors | CI |
 | resonance | <= 2 % | 0.085 % | 0.079 % | 0.115 % | extracted biquad 1, block deck | CI |
 | psrr | >= 36 dB | 50.73 dB | | | extracted biquad 1, block deck | CI |
-| memory | <= -40 dB | -69.341 dB; overload at twice full scale -45.935 dB | no operating point at the second level | -69.727 dB from the post's first two levels, run stopped in its overload levels | extracted biquad 1, whole circuit | long |
+| memory | <= -40 dB | -69.341 dB; overload at twice full scale -45.935 dB | not measured, because the bench's simulation found no operating point at its second level | -69.727 dB from the post's first two levels, run stopped in its overload levels | extracted biquad 1, whole circuit | long |
 | threshold | <= 12 mV | 2.625 mV | | | schematic | CI |
 | range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | model (an estimate of noise) | CI |
 | power | <= 250 uW | 118.62 uW | | | extracted biquad 1, whole circuit | CI |
-| settling | <= 6 us | not met: every node settles in 5.59 us, but ota b, ota c and F1 end 1.2% off equation 1a (limit 1%) | no operating point | not met: 5.95 us, but 1.6% off equation 1a | extracted biquad 1, whole circuit | long |
+| settling | <= 6 us | not met: every node settles in 5.59 us, but ota b, ota c and F1 end 1.2% off equation 1a (limit 1%) | not measured, because the bench's simulation found no operating point | not met: 5.95 us, but 1.6% off equation 1a | extracted biquad 1, whole circuit | long |
 | function_typical | >= 20 dB | 44.700 dB, run check passed | | | extracted biquad 1, whole circuit | long |
 | function | <= 5 % | 0.901 %, run check passed | not run | not run | extracted biquad 1, whole circuit | long |
 | agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | model against the block deck | CI |

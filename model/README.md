@@ -60,12 +60,12 @@ The 1% THD point is found by bisection on the input amplitude of a tone at 1363.
 
 ## 4. Results
 
-The following table gives the model's figures, each from `signoff sim signoff/hunvox.toml BENCH --corner CORNER -j 1`, with the offset over `--samples 16` at tt. The limits are the specification's. CPU seconds are ngspice's own counts for the transistor runs of one corner or seed, taken with the cores shared.
+The following table gives the model's figures. Agreement and range are each from `signoff sim signoff/hunvox.toml BENCH --corner CORNER -j 1`, and the offset, over 16 seeds at tt, is from `bash .ci/run` in a clean clone of commit 73b3b1c, the run of the datasheet. The limits are the specification's. CPU seconds are ngspice's own counts for the transistor runs of one corner or seed, taken with the cores shared.
 
 | Row | Limit | tt | ss_cold | ff_hot | CPU s |
 |---|---|---|---|---|---|
 | agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | 407 to 479 |
-| offset | <= 6 mV | 0.960 mV worst of 16 seeds (0.085 to 0.960) | | | 98 to 149 a seed |
+| offset | <= 6 mV | 0.202 mV worst of 16 seeds | | | not recorded from that run |
 | range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | 8 to 10 |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | |
 
@@ -79,6 +79,6 @@ The range figure's parts are given in the following table. The swing is the band
 
 The swing is 0.82 V peak differential at tt, past the design's full scale of 0.5 V, because on the transfer curve alone the loop holds its distortion below 1% until an OTA nears the end of its curve. The curve of bench ota_gain holds the common mode with an ideal loop, so the swing leaves out any distortion of the switches and of cmfb_sc.
 
-The offset's error charges come from the extracted biquad 1 in the block deck. The offsets of ota c and ota d are taken from ota a and ota b, and biquad 2's error charges from biquad 1's, because biquad 2 is not drawn. With channel 12's damping capacitor wired to its own side (tests/faults/slot12_damping_side.patch) the agreement bench gave 44.9% at tt.
+The offset's error charges come from the extracted biquad 1 in the block deck, with bench phase sources through the slot drivers' output resistance and every slot started from zero state. The offset with clk_gen and the slot drivers on transistors is not measured. The offsets of ota c and ota d are taken from ota a and ota b, and biquad 2's error charges from biquad 1's, because biquad 2 is not drawn. With channel 12's damping capacitor wired to its own side (tests/faults/slot12_damping_side.patch) the agreement bench gave 44.9% at tt.
 
 At the crossings of bench/crossings.toml (`signoff sim bench/crossings.toml range --corner tt_hot_lv,ff_hot_lv -j 1`), tt at 1.08 V and 85 C gave 65.80 dB (swing 451.4 mV rms, noise 231.4 uV rms), short of the stretch row. At ff_hot_lv the range bench stopped, because bench ota_gain's own measures of the gain at +-0.6 V fail where the OTA does not reach that swing.
