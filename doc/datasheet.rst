@@ -319,9 +319,9 @@ The runs named in the table are given in the following table.
    * - Run
      - Command
    * - CI
-     - ``bash .ci/run`` in a clean clone of commit 73b3b1c, figures from
-       the run folders of build/signoff/hunvox (the same in the run of
-       0031ab2)
+     - ``bash .ci/run`` in a clean clone of commit 88d0685, figures from
+       the run folders of build/signoff/hunvox (the same in the runs of
+       73b3b1c and 0031ab2)
    * - CI of 3ef6176
      - the same on an earlier commit, with the summing-node ties and the
        tone, memory and settle benches still in CI
@@ -379,10 +379,11 @@ generated files.
 A row that is not met, not measured or not built stands in signoff/pending
 with its best figure and its reason. Switch settling misses because ota c
 ends 1.2% off equation 1a against the 1% that its measure holds, the OTA's
-finite gain. A whole-circuit master period costs 205 to 292 CPU s at tt on
-the extraction with the cores shared, against a budget of 10 s, so the
-tone, memory, settle and burst benches run by ``make long`` and their rows
-stand open in CI. With the default time-step control the whole circuit
+finite gain. A whole-circuit master period costs 100.5 CPU s at tt on the
+extraction in the CI run of 88d0685, and 183 to 292 s in earlier runs, where
+an iteration cost two to three times as much, against a budget of 10 s, so
+the tone, memory, settle and burst benches run by ``make long`` and their
+rows stand open in CI. With the default time-step control the whole circuit
 stopped at clock edges or let the rectifier latch change state within one
 step. The attempts are recorded in the project's notes on bench CPU time,
 clk_gen and whole-circuit convergence.
@@ -475,6 +476,16 @@ machine's eight cores.
      - 232
      - 10,740
      - long tone, 21 periods
+   * - Biquad 1 block deck, extraction, no summing-node tie
+     - 3
+     - 3.07 to 6.19
+     - 768 to 1,702
+     - ringdown at ss_cold, tt and ff_hot in the CI of 88d0685
+   * - Whole circuit, extraction, trtol 1, no summing-node tie
+     - 10
+     - 100.5
+     - 10,290
+     - power in the CI of 88d0685, 6 periods
 
 7. Changes from the 1993 design
 ===============================

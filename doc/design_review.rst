@@ -256,7 +256,7 @@ uncovered, with its reason.
      - None yet. U2 stays swing-scaled, and B2, D2 and U2 grow together if
        the offset row nears its budget
      - The offset row (model, error charges from the extracted biquad 1):
-       0.202 mV worst of 16 seeds at tt (CI run of 73b3b1c) against the
+       0.202 mV worst of 16 seeds at tt (CI run of 88d0685) against the
        6 mV limit, with channel 1's own error charge
    * - W12
      - ``make run`` took 12 min 18 s and its PNG had no axes or units

@@ -33,7 +33,7 @@ The output OTA of each biquad (ota b, ota d) integrates on B and takes J, A and 
 
 Biquad 1's core is drawn, passes DRC (every required rule) and LVS in signoff/biquad1.toml, and its extraction is the biquad 1 of every bench in signoff/hunvox.toml, the whole circuit included. Each figure below names its source and the run that made it, and the limits are the specification's. Rows that are missed or not built are listed with their reasons in `signoff/pending`, and datasheet figures are in doc/datasheet.rst.
 
-In the following table "CI" is `bash .ci/run` in a clean clone of commit 73b3b1c (section 2.3, every figure the same as in the run of 0031ab2) with an empty HOME (figures from the run folders of build/signoff/hunvox), "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER -j 1`) on commit 2faee94, the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
+In the following table "CI" is `bash .ci/run` in a clean clone of commit 88d0685 (section 2.3, every figure the same as in the runs of 73b3b1c and 0031ab2) with an empty HOME (figures from the run folders of build/signoff/hunvox), "long" is `make long`'s bench alone (`signoff sim bench/long.toml BENCH --corner CORNER -j 1`) on commit 2faee94, the same circuit, and "sim" is `signoff sim signoff/hunvox.toml BENCH --corner CORNER`. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, slow devices and passives) and ff_hot (1.32 V, 85 C, fast devices and passives). Rows with seeds give the worst of 16.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The whole-circuit benches co-simulate the sequencer in Icarus from its synthesis
 
 ### 2.1 CPU time
 
-The CPU cost per master period at tt is given in the following table, from ngspice's own counts. No machine was wholly idle. The `make cpu` rows ran with one other simulation on the eight cores, and the others with more runs sharing them, which raises their figures.
+The CPU cost per master period at tt is given in the following table, from ngspice's own counts. No machine was wholly idle. The `make cpu` rows ran with one other simulation on the eight cores, and the others with more runs sharing them, which raises their figures. The CI run of 88d0685 took the same Newton iterations as earlier runs of the same circuit at about half the CPU time an iteration (9.8 ms against 17.8 ms in the power bench of the run of 73b3b1c).
 
 | Deck | Budget (CPU s) | CPU s | Newton iterations | Run |
 |---|---|---|---|---|
@@ -84,8 +84,10 @@ The CPU cost per master period at tt is given in the following table, from ngspi
 | whole circuit, extraction, trtol 1, no summing-node tie | 10 | 199 | 10,290 | `signoff sim signoff/hunvox.toml power --corner tt -j 1`, 6 periods, 4 to 6 other runs |
 | whole circuit, extraction, trtol 1, no summing-node tie | 10 | 232 | 10,740 | long tone, 21 periods, 4 to 12 other runs over its course |
 | whole circuit with clk_gen replaced by timed sources (analysis copy) | 10 | 129.9 | 6,186 | copy of the cpu_whole deck, 4 periods |
+| biquad 1 block deck, extraction, no summing-node tie | 3 | 3.07, 4.75, 6.19 (ss_cold, tt, ff_hot) | 768, 1,274, 1,702 | ringdown in the CI run of 88d0685 (`tclsh scripts/cpu.tcl`), 100 periods, seven other runs on the eight cores |
+| whole circuit, extraction, trtol 1, no summing-node tie | 10 | 100.5 | 10,290 | power in the CI run of 88d0685, 6 periods, alone for its last 7 of 11 minutes |
 
-The whole circuit misses its budget by more than tenfold, and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). Even with clk_gen replaced by ideal timed sources a period costs about 130 CPU s, so no redesign of the timing section reaches the budget (doc/notes/clk_gen.md, section 4). The rows on the whole circuit that take more than one bench of six periods therefore run by `make long` and not in CI: tone, memory, settle and burst. Power stays in CI, over the frame from the third of six periods, which a run of eight periods put within 0.04% of its second frame. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s.
+The whole circuit misses its budget about tenfold (100.5 CPU s in the CI run of 88d0685), and the benches run at trtol 1, which holds the rectifier latch at some clock edges where trtol 7 let it jump (doc/notes/bench_cpu_time.md). Even with clk_gen replaced by ideal timed sources a period costs about 130 CPU s, so no redesign of the timing section reaches the budget (doc/notes/clk_gen.md, section 4). The rows on the whole circuit that take more than one bench of six periods therefore run by `make long` and not in CI: tone, memory, settle and burst. Power stays in CI, over the frame from the third of six periods, which a run of eight periods put within 0.04% of its second frame. Magic extracts biquad 1 (580 MIM units, 706 transistor fingers) in 44 to 48 s.
 
 The CI run of commit 3674b8a, the first with tone, memory and settle out of CI, took 7,138 s from clone to verdict, with four to eight other simulations sharing the eight cores for most of it. Its hunvox configuration ended SIGNOFF OPEN (15 of 19 rows passed, the other four on the pending list) and biquad1 SIGNOFF OPEN (MIM.gR and the schematic judgement of the resonance row). Its critical path was the power bench, which starts after the offset, resonance, psrr and threshold rows and ran 46 minutes, followed by 17.5 minutes of planted faults. Biquad 1's own configuration now runs its resonance row at tt alone, because the hunvox configuration runs the same deck on the same extraction at all three corners. The run of commit bfbf3ca is given in section 2.3. Both are far beyond the specification's aim of 30 minutes.
 
@@ -99,7 +101,7 @@ Biquad 1's core is drawn by layout/biquad1.py with the kit's PCells as one row o
 
 ### 2.3 Continuous integration
 
-The CI run of commit 73b3b1c (`bash .ci/run` in a clean clone with an empty HOME, shared/ beside it) passed in 3,302 s, started at 21:15 UTC on a machine with no other simulation running. The Tcl suite gave 314 passed, 0 failed. signoff/hunvox.toml ended SIGNOFF OPEN with 15 of 19 rows passed and the other four (memory, settling, function_typical, function) on the pending list, its spec check taking 2,426 s and its three planted faults 766 s. signoff/biquad1.toml ended SIGNOFF OPEN with DRC open only on MIM.gR, LVS and extraction passed, its resonance row met on the extraction and judged as schematic, and its layout fault caught. Magic extracted biquad 1 in 38 s and 54 s in the two configurations. The power bench, now six periods, ran from 24 to 42 minutes into the run (1,098 CPU s, 10,290 Newton iterations a period). It starts only once the offset, resonance, psrr and threshold rows have taken their slots, and it ran alone for its last 15 minutes, so it and the faults after it set the wall time, nearly twice the specification's aim of 30 minutes. The run of commit 0031ab2, with the same figures, passed in 4,461 s with two to four other simulations sharing the machine, and the run of bfbf3ca, with the summing-node ties and eight power periods, in 4,616 s.
+The CI run of commit 88d0685 (`bash .ci/run` in a clean clone with an empty HOME, shared/ beside it) passed in 1,812 s, started at 15:38:59 UTC on a machine with no other simulation running. The Tcl suite gave 314 passed, 0 failed. signoff/hunvox.toml ended SIGNOFF OPEN with 15 of 19 rows passed and the other four (memory, settling, function_typical, function) on the pending list, its spec check taking 1,394 s and its three planted faults 346 s. signoff/biquad1.toml ended SIGNOFF OPEN with DRC open only on MIM.gR (28 s), LVS (34 s) and extraction (34 s) passed, its resonance row met on the extraction and judged as schematic (504 s), and its layout fault caught (34 s). The power bench ran from 13.5 to 24.4 minutes into the run (603 CPU s, 10,290 Newton iterations a period) and the planted faults after it to 30.2 minutes, so the two set the wall time, 12 s over the specification's aim of 30 minutes. Every row figure was the same as in the runs of commits 73b3b1c (3,302 s) and 0031ab2 (4,461 s, two to four other simulations sharing the machine). The run of bfbf3ca, with the summing-node ties and eight power periods, passed in 4,616 s.
 
 ## 3. Use
 

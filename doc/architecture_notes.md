@@ -19,7 +19,7 @@ The design follows the plan's blocks, phases and boundary order. It departs from
 | slot_seq layout check | the kit's DRC | the kit's DRC without its global density rules | the density minimums bound a whole die and are met by the chip's fill inside its seal ring (doc/notes/flow_density.md) |
 | Whole-circuit solver | KLU | Sparse | with the present bias_gen, KLU's gmin and source stepping ended in NaN at every node and Sparse converged (doc/notes/whole_circuit_convergence.md) |
 | rs in the slot gap | shorts each OTA's outputs and ties its summing nodes to vcmi | shorts each OTA's outputs only | the tie charged the summing nodes' capacitance (0.5 pF on the schematic, 2.1 pF on the extraction) by the OTA's offset in every window, which made a slot's offset gain 1 + C_s/U1 and failed channel 1 (doc/notes/topology_channel1.md). The summing nodes then have no DC path, so every whole-circuit bench starts them at vcmi's level by .ic (doc/notes/summing_node_start.md) |
-| tone, memory, settle and burst benches | in CI | bench/long.toml, run by make long | a whole-circuit master period costs 180 to 235 CPU s on the extraction, so these rows take 30 minutes to over two hours a corner and CI would not end within its two hours. power (6 periods at tt) stays in CI |
+| tone, memory, settle and burst benches | in CI | bench/long.toml, run by make long | a whole-circuit master period costs 100.5 CPU s on the extraction in the CI run of 88d0685 (180 to 235 s in earlier runs), so these rows take 20 minutes to over two hours a corner and CI would not end within its aim of 30 minutes. power (6 periods at tt) stays in CI |
 | Biquad 1 floorplan | about 0.2 mm2 of MIM | one row of regions, each a device row under a channel of tracks under its capacitors, 5,651 by 261 um | a first cut that passes DRC and LVS. Every net has one Metal4 track, differential pairs side by side between shields tied to vss |
 | Whole-circuit presets of memory and settle | every state of a slot at one level | each slot's state at the peak of its own full-scale in-band tone, scaled by the deck's level | the same level on every state drove ota c and ota d past full scale |
 

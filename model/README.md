@@ -60,13 +60,13 @@ The 1% THD point is found by bisection on the input amplitude of a tone at 1363.
 
 ## 4. Results
 
-The following table gives the model's figures. Agreement and range are each from `signoff sim signoff/hunvox.toml BENCH --corner CORNER -j 1`, and the offset, over 16 seeds at tt, is from `bash .ci/run` in a clean clone of commit 73b3b1c, the run of the datasheet. The limits are the specification's. CPU seconds are ngspice's own counts for the transistor runs of one corner or seed, taken with the cores shared.
+The following table gives the model's figures from `bash .ci/run` in a clean clone of commit 88d0685, the run of the datasheet, with the offset over 16 seeds at tt. The same figures came from the run of 73b3b1c. The limits are the specification's. CPU seconds are ngspice's own counts for the transistor runs of one corner or seed, taken with other CI runs sharing the cores.
 
 | Row | Limit | tt | ss_cold | ff_hot | CPU s |
 |---|---|---|---|---|---|
-| agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | 407 to 479 |
-| offset | <= 6 mV | 0.202 mV worst of 16 seeds | | | not recorded from that run |
-| range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | 8 to 10 |
+| agreement | <= 2 % | 0.127 % | 0.097 % | 0.545 % | 176 to 197 |
+| offset | <= 6 mV | 0.202 mV worst of 16 seeds (0.054 to 0.202) | | | 43 to 64 a seed |
+| range | >= 60 dB | 68.79 dB | 68.76 dB | 68.03 dB | 3.0 to 3.2 |
 | range_stretch | >= 66 dB | 68.79 dB | 68.76 dB | 68.03 dB | |
 
 The range figure's parts are given in the following table. The swing is the bandpass output's rms at the input level where the worst OTA reaches 1% THD, and the noise is an estimate.
